@@ -1,0 +1,49 @@
+# moistureadc build, tests and sign-off
+
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/moistureadc.toml
+RTL := rtl/sar_logic.sv rtl/sar_cosim.sv
+
+.PHONY: all venv logic lint test sim signoff check clean
+
+all: venv logic
+
+# Python environment for the model, the benches and the tests
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+# Compiled SAR logic for the d_cosim co-simulation
+build/sar_cosim.vvp: $(RTL)
+	mkdir -p build
+	iverilog -g2012 -o $@ $(RTL)
+
+logic: build/sar_cosim.vvp
+
+# Read the logic with every tool that will see it
+lint: $(RTL)
+	verilator --lint-only -Wall -Irtl rtl/sar_logic.sv
+	iverilog -g2012 -o /dev/null $(RTL)
+	yosys -q -p "read_verilog -sv rtl/sar_logic.sv; synth -top sar_logic; check -assert"
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+# The converter at typical, as sign-off runs it
+sim: all
+	signoff sim $(CONFIG) convert --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+# The README's test command: unit tests, then the whole sign-off; SIGNOFF FAIL exits 1
+check: all lint test
+	signoff run $(CONFIG); status=$$?; echo "== open items (signoff/pending)"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

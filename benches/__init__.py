@@ -1,0 +1,1 @@
+"""Benches of moistureadc: decks, their drivers and their measurements."""

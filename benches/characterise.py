@@ -1,0 +1,179 @@
+"""Block simulations that give the loop model its parameters at a corner.
+
+Each runs the analog top level (samplers, both array halves and the core) with its control lines
+driven as the logic drives them, and reads only its ports, so that the same code serves the
+schematic and an extracted core.
+"""
+
+import numpy as np
+
+from model import loop, statefit
+
+from . import spice, stimulus
+
+CYCLE = 125e-9
+SETTLE = 100e-9
+STEP_CAPACITORS = list(range(8, -1, -1))
+# Input pins of the logic on the comparator outputs (estimate)
+LOGIC_LOAD = "ccmp_p cmp_p 0 5f\nccmp_n cmp_n 0 5f\n"
+
+
+def _deck(title, env, body, stop, saves, measures):
+    """A transient of the analog top level that saves only what its measures read."""
+    return (spice.preamble(title, env) + stimulus.supplies(env["vdd"]) + body
+            + f".save {' '.join(saves)}\n"
+            + f".control\ntran 0.1n {stop:.6g}\n" + "\n".join(measures) + "\n.endc\n")
+
+
+def _differential_input(times, values, vcm=0.6):
+    """vinp and vinn through 1 kOhm, from a list of (time, differential volts) held between points."""
+    points_p, points_n = [], []
+    for time, value in zip(times, values):
+        points_p.append(f"{time:.6g} {vcm + value / 2:.9g}")
+        points_n.append(f"{time:.6g} {vcm - value / 2:.9g}")
+    return (f"v_inp inp_drive 0 pwl({' '.join(points_p)})\nr_inp inp_drive vinp 1k\n"
+            f"v_inn inn_drive 0 pwl({' '.join(points_n)})\nr_inn inn_drive vinn 1k\n")
+
+
+def _lines(vdd, changes, start=None):
+    """Every control line: those in changes toggle, the rest sit at their start level (reset low)."""
+    start = start or {}
+    return "".join(stimulus.control(name, changes.get(name, []), vdd, start.get(name, 0)) for name in stimulus.CONTROLS)
+
+
+def array_steps(env):
+    """Differential top-plate step of each capacitor and the sampling gain.
+
+    Both tops sample VCM, then each capacitor in turn moves (P half down, N half up) and returns.
+    Then +0.5 V and -0.5 V are sampled and held.
+    """
+    vdd, changes = env["vdd"], {"sample": [(0, 1), (400e-9, 0)]}
+    start, measures = 500e-9, []
+    for index, k in enumerate(STEP_CAPACITORS):
+        t0 = start + index * 250e-9
+        changes[f"dn_p_{k}"] = [(t0, 1), (t0 + 125e-9, 0)]
+        changes[f"up_n_{k}"] = [(t0, 1), (t0 + 125e-9, 0)]
+        measures.append(f"meas tran before{k} find v(xadc.top_p,xadc.top_n) at={t0 - 5e-9:.6g}")
+        measures.append(f"meas tran after{k} find v(xadc.top_p,xadc.top_n) at={t0 + SETTLE:.6g}")
+    gain_start = start + 9 * 250e-9 + 50e-9
+    changes["sample"] += [(gain_start, 1), (gain_start + 300e-9, 0), (gain_start + 500e-9, 1), (gain_start + 800e-9, 0)]
+    measures.append(f"meas tran held_plus find v(xadc.top_p,xadc.top_n) at={gain_start + 400e-9:.6g}")
+    measures.append(f"meas tran held_minus find v(xadc.top_p,xadc.top_n) at={gain_start + 900e-9:.6g}")
+    inputs = _differential_input([0, gain_start - 20e-9, gain_start - 19e-9, gain_start + 450e-9, gain_start + 451e-9],
+                                 [0, 0, 0.5, 0.5, -0.5])
+    deck = _deck("array steps", env, inputs + _lines(vdd, changes) + stimulus.adc_instance(),
+                 gain_start + 950e-9, ["v(xadc.top_p)", "v(xadc.top_n)"], measures)
+    values = spice.measures(spice.run(deck, env["folder"], "array_steps"))
+    steps = [spice.need(values, f"before{k}", f"after{k}") for k in STEP_CAPACITORS]
+    steps = np.array([before - after for before, after in steps])
+    plus, minus = spice.need(values, "held_plus", "held_minus")
+    return steps, (plus - minus) / 1.0, (plus + minus) / 2
+
+
+def integrator_frames(env, count=16, seed=11):
+    """Sample known differential residues and share them with C1 and C2, frame after frame.
+
+    Returns the residues as they sat on the top plates and the states [v1, v2] after each frame.
+    """
+    vdd, frame = env["vdd"], 5 * CYCLE
+    residues = np.random.default_rng(seed).uniform(-10e-3, 10e-3, count)
+    changes = {"sample": [], "phi1": [], "phi2": []}
+    times, values, measures = [0.0], [0.0], []
+    for n, residue in enumerate(residues):
+        t0 = 100e-9 + n * frame
+        times += [t0 - 20e-9, t0 - 19e-9]
+        values += [values[-1], residue]
+        changes["sample"] += [(t0, 1), (t0 + 2 * CYCLE, 0)]
+        changes["phi1"] += [(t0 + 2.5 * CYCLE, 1), (t0 + 3 * CYCLE, 0)]
+        changes["phi2"] += [(t0 + 3.5 * CYCLE, 1), (t0 + 4 * CYCLE, 0)]
+        measures.append(f"meas tran residue{n} find v(xadc.top_p,xadc.top_n) at={t0 + 2.4 * CYCLE:.6g}")
+        measures.append(f"meas tran first{n} find v(xadc.int1_p,xadc.int1_n) at={t0 + 4.8 * CYCLE:.6g}")
+        measures.append(f"meas tran second{n} find v(xadc.int2_p,xadc.int2_n) at={t0 + 4.8 * CYCLE:.6g}")
+    stop = 100e-9 + count * frame
+    deck = _deck("integrator frames", env,
+                 _differential_input(times, values) + _lines(vdd, changes) + stimulus.adc_instance(), stop,
+                 ["v(xadc.top_p)", "v(xadc.top_n)", "v(xadc.int1_p)", "v(xadc.int1_n)", "v(xadc.int2_p)", "v(xadc.int2_n)"],
+                 measures)
+    found = spice.measures(spice.run(deck, env["folder"], "integrator_frames"))
+    measured = np.array([spice.need(found, f"residue{n}") for n in range(count)]).ravel()
+    states = np.array([spice.need(found, f"first{n}", f"second{n}") for n in range(count)])
+    return measured, states
+
+
+def integrator(env):
+    """Fitted state matrix, input vector and constant of the integrator."""
+    residues, states = integrator_frames(env)
+    return statefit.fit(states, residues)
+
+
+def trip_points(env, cases, span, count, name):
+    """Input at which the comparator's decision flips, for each case (low_noise, int1, int2, centre).
+
+    The samplers stay on, so the top plates follow a slow differential ramp from centre - span to
+    centre + span, one decision a cycle; the integrator nodes are driven through 1 kOhm to VCM plus
+    and minus half their offset. The flip lies between the two decisions around it.
+    """
+    vdd, segment = env["vdd"], (count + 4) * CYCLE
+    changes = {"sample": [(0, 1)], "clk_cmp": [], "low_noise": []}
+    ramp_times, ramp_values, int_points, measures = [0.0], [cases[0][3] - span], {"1": [], "2": []}, []
+    for index, (low_noise, first, second, centre) in enumerate(cases):
+        t0 = index * segment
+        if low_noise:
+            changes["low_noise"] += [(t0 + 0.5 * CYCLE, 1), (t0 + segment - 0.5 * CYCLE, 0)]
+        for step in range(count):
+            rise = t0 + (step + 3) * CYCLE
+            changes["clk_cmp"] += [(rise, 1), (rise + CYCLE / 2, 0)]
+            measures.append(f"meas tran d{index}_{step} find v(cmp_p,cmp_n) at={rise + CYCLE / 2 - 1e-9:.6g}")
+        ramp_times += [t0 + 3 * CYCLE, t0 + (count + 3) * CYCLE]
+        ramp_values += [centre - span, centre + span]
+        int_points["1"].append((t0, first))
+        int_points["2"].append((t0, second))
+    int_lines = ""
+    for which, points in int_points.items():
+        for side, sign in (("p", 1), ("n", -1)):
+            pwl = " ".join(f"{t + 1e-9:.6g} {0.6 + sign * value / 2:.9g} {t + segment:.6g} {0.6 + sign * value / 2:.9g}"
+                           for t, value in points)
+            int_lines += f"v_int{which}{side} int{which}{side}_drive 0 pwl({pwl})\nr_int{which}{side} int{which}{side}_drive xadc.int{which}_{side} 1k\n"
+    ramp = _differential_input(ramp_times, ramp_values)
+    deck = _deck(f"comparator trip points ({name})", env, ramp + int_lines + _lines(vdd, changes)
+                 + stimulus.adc_instance() + LOGIC_LOAD, len(cases) * segment, ["v(cmp_p)", "v(cmp_n)"], measures)
+    found = spice.measures(spice.run(deck, env["folder"], f"trip_{name}"))
+    trips = []
+    for index, (_, _, _, centre) in enumerate(cases):
+        decisions = np.array([spice.need(found, f"d{index}_{step}")[0] > 0 for step in range(count)])
+        # Each decision sees the ramp a quarter cycle after clk_cmp rises
+        inputs = centre - span + 2 * span * (np.arange(count) + 0.25) / count
+        trips.append(flip(inputs, decisions))
+    return trips
+
+
+def flip(inputs, decisions):
+    """Input at the single change of a rising ramp's decisions from low to high, midway between decisions."""
+    decisions = np.asarray(decisions, dtype=bool)
+    changes = np.flatnonzero(decisions[1:] != decisions[:-1])
+    if len(changes) != 1 or decisions[0] or not decisions[-1]:
+        raise spice.SimulationFailed(f"the decisions do not change once from low to high over the ramp: {decisions.astype(int).tolist()}")
+    index = changes[0]
+    return (inputs[index] + inputs[index + 1]) / 2
+
+
+def comparator(env, settings=(False, True), first=4e-3, second=1e-3):
+    """Weights a, b and offset of the comparator in each setting (low_noise low, high), from the shift of its trip point."""
+    cases = [(setting, int1, int2) for setting in settings for int1, int2 in ((0, 0), (first, 0), (0, second))]
+    expected = [-3 * int1 - 12 * int2 for _, int1, int2 in cases]
+    coarse = trip_points(env, [(*case, centre) for case, centre in zip(cases, expected)], 8e-3, 32, "coarse")
+    fine = trip_points(env, [(*case, centre) for case, centre in zip(cases, coarse)], 0.6e-3, 24, "fine")
+    found = []
+    for index in range(len(settings)):
+        zero, with_first, with_second = fine[3 * index: 3 * index + 3]
+        found.append(loop.Comparator(a=(zero - with_first) / first, b=(zero - with_second) / second, offset=-zero))
+    return found
+
+
+def parameters(env):
+    """The loop model at this corner, from the three block simulations."""
+    steps, sample_gain, sample_offset = array_steps(env)
+    matrix, gain, constant = integrator(env)
+    fast, low_noise = comparator(env)
+    model = loop.Loop(steps, fast, low_noise, matrix, gain, sample_gain, sample_offset)
+    return model, constant

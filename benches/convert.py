@@ -1,0 +1,105 @@
+"""Convert bench: the whole converter against the noiseless model at one corner.
+
+Characterises the loop at the corner, converts 16 samples of a slow sine from reset, runs the
+model on the same samples from the same state, and prints code_error_lsb and power_uw.
+"""
+
+import math
+import sys
+
+import numpy as np
+
+from model import array, loop, statefit
+
+from . import characterise, converter, spice, stimulus
+
+FRAMES = 16
+TONE_HZ = 163 * 500e3 / 2**14
+TONE_DBFS = -1.0
+SUPPLIES = {"vvdda": "vdda", "vvref": "vref", "vvcm": "vcm"}
+
+
+def sine(alpha):
+    """Amplitude (V, differential) of the -1 dBFS tone on the converter's full scale of 1.2 alpha."""
+    return 1.2 * alpha * 10 ** (TONE_DBFS / 20)
+
+
+def input_at(time, amplitude):
+    return amplitude * math.sin(2 * math.pi * TONE_HZ * time)
+
+
+def rms_code_error(measured, modelled):
+    """Root-mean-square difference of two code sequences, in LSB."""
+    measured, modelled = np.asarray(measured, dtype=float), np.asarray(modelled, dtype=float)
+    if measured.shape != modelled.shape or measured.size == 0:
+        raise ValueError("the code sequences differ in length or are empty")
+    return float(np.sqrt(np.mean((measured - modelled) ** 2)))
+
+
+def mean_power(charges, volts, seconds):
+    """Mean power delivered by sources whose charges (C, into the + terminal as ngspice counts them) are given."""
+    if seconds <= 0:
+        raise ValueError("the window has no length")
+    return -sum(charge * volt for charge, volt in zip(charges, volts)) / seconds
+
+
+def converter_deck(env, amplitude, stop):
+    vdd = env["vdd"]
+    lines = [spice.preamble("whole converter, slow sine", env), stimulus.supplies(vdd), converter.logic(env["folder"])]
+    # Sine input through 1 kOhm each side
+    lines.append(f"v_inp inp_drive 0 sin(0.6 {amplitude / 2:.9g} {TONE_HZ:.9g})\nr_inp inp_drive vinp 1k\n"
+                 f"v_inn inn_drive 0 sin(0.6 {-amplitude / 2:.9g} {TONE_HZ:.9g})\nr_inn inn_drive vinn 1k\n")
+    lines.append(stimulus.adc_instance())
+    measures = converter.frame_measures(FRAMES, vdd)
+    measures.append(f"let window_start = sample_rise1")
+    measures.append(f"let window_stop = sample_rise{FRAMES} + {converter.FRAME:.6g}")
+    for source in SUPPLIES:
+        measures.append(f"meas tran charge_{source} integ i({source}) from=$&window_start to=$&window_stop")
+    saves = ["v(sample_bridge)", "v(dvalid_bridge)", *[f"v(dout_{k}_bridge)" for k in range(9)], *[f"i({s})" for s in SUPPLIES]]
+    body = "".join(lines) + f".save {' '.join(saves)}\n"
+    body += f".control\ntran 0.1n {stop:.6g}\n" + "\n".join(measures) + "\n.endc\n"
+    return body
+
+
+def main():
+    env = spice.environment()
+    print(f"convert bench at {env['corner'] or 'an unnamed corner'}", flush=True)
+    model, constant = characterise.parameters(env)
+    alpha = model.steps[0] / (1.2 * array.IDEAL_WEIGHTS[0] / array.IDEAL_TOTAL)
+    low, high, imag = statefit.zeros(model.matrix)
+    print(f"alpha = {alpha:.6f}")
+    print(f"p1 = {model.matrix[0, 0]:.6f}")
+    print(f"p2 = {model.matrix[1, 1]:.6f}")
+    print(f"zero_low = {low:.6f}\nzero_high = {high:.6f}")
+    print(f"a = {model.fast.a:.5f}\nb = {model.fast.b:.5f}\noffset_mv = {model.fast.offset * 1e3:.5f}")
+    print(f"a_low_noise = {model.low_noise.a:.5f}\nb_low_noise = {model.low_noise.b:.5f}")
+    print(f"sample_gain = {model.sample_gain:.6f}", flush=True)
+
+    amplitude = sine(alpha)
+    stop = converter.RESET_RELEASE + 4 * converter.CYCLE + (FRAMES + 1) * converter.FRAME
+    text = spice.run(converter_deck(env, amplitude, stop), env["folder"], "converter", minutes=50)
+    values = spice.measures(text)
+    codes, instants = converter.codes(values, FRAMES, env["vdd"])
+
+    # Model on the same samples from the reset state
+    samples = [input_at(time, amplitude) for time in instants]
+    modelled, _, _ = loop.convert(model, samples)
+    error = rms_code_error(codes, modelled)
+    start, stop = spice.need(values, "sample_rise1")[0], spice.need(values, f"sample_rise{FRAMES}")[0] + converter.FRAME
+    charges = spice.need(values, *[f"charge_{source}" for source in SUPPLIES])
+    power = mean_power(charges, [env["vdd"], 1.2, 0.6], stop - start)
+    print("frame  input_mv  code  model")
+    for n, (x, code, other) in enumerate(zip(samples, codes, modelled), 1):
+        print(f"{n:5d} {x * 1e3:9.2f} {code:5d} {other:6d}")
+    print(f"code_error_lsb = {error:.4f}")
+    print(f"power_uw = {power * 1e6:.4f}")
+    for source, charge, volt in zip(SUPPLIES, charges, [env["vdd"], 1.2, 0.6]):
+        print(f"power_{SUPPLIES[source]}_uw = {-charge * volt / (stop - start) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationFailed, ValueError) as failure:
+        print(f"convert bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
