@@ -14,15 +14,28 @@ from . import spice, stimulus
 CYCLE = 125e-9
 SETTLE = 100e-9
 STEP_CAPACITORS = list(range(8, -1, -1))
+# Lengths of the short-step windows from clk_cmp rising: a decision at ss and -40 C takes up to
+# 7 ns in the fast setting and 22 ns in the low-noise one
+FAST_WINDOW = 15e-9
+LOW_NOISE_WINDOW = 30e-9
 # Input pins of the logic on the comparator outputs (estimate)
 LOGIC_LOAD = "ccmp_p cmp_p 0 5f\nccmp_n cmp_n 0 5f\n"
 
 
-def _deck(title, env, body, stop, saves, measures):
-    """A transient of the analog top level that saves only what its measures read."""
+DIFFERENCES = {"dtop": ("xadc.top_p", "xadc.top_n"), "dint1": ("xadc.int1_p", "xadc.int1_n"),
+               "dint2": ("xadc.int2_p", "xadc.int2_n"), "dcmp": ("cmp_p", "cmp_n")}
+
+
+def _deck(title, env, body, stop, differences, measures):
+    """A transient of the analog top level that saves only the differences its measures read.
+
+    meas can't take v(a,b) of hierarchical nodes, so each difference becomes a vector first.
+    """
+    saves = [f"v({node})" for name in differences for node in DIFFERENCES[name]]
+    lets = [f"let {name} = v({DIFFERENCES[name][0]}) - v({DIFFERENCES[name][1]})" for name in differences]
     return (spice.preamble(title, env) + stimulus.supplies(env["vdd"]) + body
-            + f".save {' '.join(saves)}\n"
-            + f".control\ntran 0.1n {stop:.6g}\n" + "\n".join(measures) + "\n.endc\n")
+            + f".save {' '.join(saves)}\n" + spice.TRANSIENT_OPTIONS
+            + f".control\ntran {spice.TRANSIENT_STEP} {stop:.6g}\n" + "\n".join(lets + measures) + "\n.endc\n")
 
 
 def _differential_input(times, values, vcm=0.6):
@@ -44,28 +57,31 @@ def _lines(vdd, changes, start=None):
 def array_steps(env):
     """Differential top-plate step of each capacitor and the sampling gain.
 
-    Both tops sample VCM, then each capacitor in turn moves (P half down, N half up) and returns.
-    Then +0.5 V and -0.5 V are sampled and held.
+    Both tops sample VCM. Then the capacitors move one a cycle, as a conversion of a small input
+    would move them: capacitor 8 takes the P top down, the others take it back up, and each stays
+    where it went (the LSB node is held at VCM while capacitor 8 rests on VCM). Last, +0.5 V and
+    -0.5 V are sampled and held.
     """
     vdd, changes = env["vdd"], {"sample": [(0, 1), (400e-9, 0)]}
     start, measures = 500e-9, []
     for index, k in enumerate(STEP_CAPACITORS):
-        t0 = start + index * 250e-9
-        changes[f"dn_p_{k}"] = [(t0, 1), (t0 + 125e-9, 0)]
-        changes[f"up_n_{k}"] = [(t0, 1), (t0 + 125e-9, 0)]
-        measures.append(f"meas tran before{k} find v(xadc.top_p,xadc.top_n) at={t0 - 5e-9:.6g}")
-        measures.append(f"meas tran after{k} find v(xadc.top_p,xadc.top_n) at={t0 + SETTLE:.6g}")
-    gain_start = start + 9 * 250e-9 + 50e-9
+        t0 = start + index * CYCLE
+        moves = ("dn_p", "up_n") if k == 8 else ("up_p", "dn_n")
+        for line in moves:
+            changes[f"{line}_{k}"] = [(t0, 1), (start + 9 * CYCLE + 50e-9, 0)]
+        measures.append(f"meas tran before{k} find dtop at={t0 - 5e-9:.6g}")
+    measures.append(f"meas tran before_end find dtop at={start + 9 * CYCLE - 5e-9:.6g}")
+    gain_start = start + 9 * CYCLE + 150e-9
     changes["sample"] += [(gain_start, 1), (gain_start + 300e-9, 0), (gain_start + 500e-9, 1), (gain_start + 800e-9, 0)]
-    measures.append(f"meas tran held_plus find v(xadc.top_p,xadc.top_n) at={gain_start + 400e-9:.6g}")
-    measures.append(f"meas tran held_minus find v(xadc.top_p,xadc.top_n) at={gain_start + 900e-9:.6g}")
+    measures.append(f"meas tran held_plus find dtop at={gain_start + 400e-9:.6g}")
+    measures.append(f"meas tran held_minus find dtop at={gain_start + 900e-9:.6g}")
     inputs = _differential_input([0, gain_start - 20e-9, gain_start - 19e-9, gain_start + 450e-9, gain_start + 451e-9],
                                  [0, 0, 0.5, 0.5, -0.5])
     deck = _deck("array steps", env, inputs + _lines(vdd, changes) + stimulus.adc_instance(),
-                 gain_start + 950e-9, ["v(xadc.top_p)", "v(xadc.top_n)"], measures)
+                 gain_start + 950e-9, ["dtop"], measures)
     values = spice.measures(spice.run(deck, env["folder"], "array_steps"))
-    steps = [spice.need(values, f"before{k}", f"after{k}") for k in STEP_CAPACITORS]
-    steps = np.array([before - after for before, after in steps])
+    levels = spice.need(values, *[f"before{k}" for k in STEP_CAPACITORS], "before_end")
+    steps = np.abs(np.diff(levels))
     plus, minus = spice.need(values, "held_plus", "held_minus")
     return steps, (plus - minus) / 1.0, (plus + minus) / 2
 
@@ -86,14 +102,13 @@ def integrator_frames(env, count=16, seed=11):
         changes["sample"] += [(t0, 1), (t0 + 2 * CYCLE, 0)]
         changes["phi1"] += [(t0 + 2.5 * CYCLE, 1), (t0 + 3 * CYCLE, 0)]
         changes["phi2"] += [(t0 + 3.5 * CYCLE, 1), (t0 + 4 * CYCLE, 0)]
-        measures.append(f"meas tran residue{n} find v(xadc.top_p,xadc.top_n) at={t0 + 2.4 * CYCLE:.6g}")
-        measures.append(f"meas tran first{n} find v(xadc.int1_p,xadc.int1_n) at={t0 + 4.8 * CYCLE:.6g}")
-        measures.append(f"meas tran second{n} find v(xadc.int2_p,xadc.int2_n) at={t0 + 4.8 * CYCLE:.6g}")
+        measures.append(f"meas tran residue{n} find dtop at={t0 + 2.4 * CYCLE:.6g}")
+        measures.append(f"meas tran first{n} find dint1 at={t0 + 4.8 * CYCLE:.6g}")
+        measures.append(f"meas tran second{n} find dint2 at={t0 + 4.8 * CYCLE:.6g}")
     stop = 100e-9 + count * frame
     deck = _deck("integrator frames", env,
                  _differential_input(times, values) + _lines(vdd, changes) + stimulus.adc_instance(), stop,
-                 ["v(xadc.top_p)", "v(xadc.top_n)", "v(xadc.int1_p)", "v(xadc.int1_n)", "v(xadc.int2_p)", "v(xadc.int2_n)"],
-                 measures)
+                 ["dtop", "dint1", "dint2"], measures)
     found = spice.measures(spice.run(deck, env["folder"], "integrator_frames"))
     measured = np.array([spice.need(found, f"residue{n}") for n in range(count)]).ravel()
     states = np.array([spice.need(found, f"first{n}", f"second{n}") for n in range(count)])
@@ -115,16 +130,21 @@ def trip_points(env, cases, span, count, name):
     """
     vdd, segment = env["vdd"], (count + 4) * CYCLE
     changes = {"sample": [(0, 1)], "clk_cmp": [], "low_noise": []}
+    windows = []
     ramp_times, ramp_values, int_points, measures = [0.0], [cases[0][3] - span], {"1": [], "2": []}, []
     for index, (low_noise, first, second, centre) in enumerate(cases):
         t0 = index * segment
         if low_noise:
-            changes["low_noise"] += [(t0 + 0.5 * CYCLE, 1), (t0 + segment - 0.5 * CYCLE, 0)]
-        for step in range(count):
-            rise = t0 + (step + 3) * CYCLE
+            changes["low_noise"] += [(t0, 1), (t0 + segment - 0.5 * CYCLE, 0)]
+        # Three decisions before the ramp bring the comparator into its working range; they are not read
+        for step in range(-3, count):
+            rise = t0 + (step + 3.5) * CYCLE
             changes["clk_cmp"] += [(rise, 1), (rise + CYCLE / 2, 0)]
-            measures.append(f"meas tran d{index}_{step} find v(cmp_p,cmp_n) at={rise + CYCLE / 2 - 1e-9:.6g}")
-        ramp_times += [t0 + 3 * CYCLE, t0 + (count + 3) * CYCLE]
+            windows.append((rise, LOW_NOISE_WINDOW if low_noise else FAST_WINDOW))
+            if step < 0:
+                continue
+            measures.append(f"meas tran d{index}_{step} find dcmp at={rise + CYCLE / 2 - 1e-9:.6g}")
+        ramp_times += [t0 + 3.5 * CYCLE, t0 + (count + 3.5) * CYCLE]
         ramp_values += [centre - span, centre + span]
         int_points["1"].append((t0, first))
         int_points["2"].append((t0, second))
@@ -135,8 +155,8 @@ def trip_points(env, cases, span, count, name):
                            for t, value in points)
             int_lines += f"v_int{which}{side} int{which}{side}_drive 0 pwl({pwl})\nr_int{which}{side} int{which}{side}_drive xadc.int{which}_{side} 1k\n"
     ramp = _differential_input(ramp_times, ramp_values)
-    deck = _deck(f"comparator trip points ({name})", env, ramp + int_lines + _lines(vdd, changes)
-                 + stimulus.adc_instance() + LOGIC_LOAD, len(cases) * segment, ["v(cmp_p)", "v(cmp_n)"], measures)
+    deck = _deck(f"comparator trip points ({name})", env, ramp + int_lines + stimulus.decision_grid(windows) + _lines(vdd, changes)
+                 + stimulus.adc_instance() + LOGIC_LOAD, len(cases) * segment, ["dcmp"], measures)
     found = spice.measures(spice.run(deck, env["folder"], f"trip_{name}"))
     trips = []
     for index, (_, _, _, centre) in enumerate(cases):
@@ -148,24 +168,36 @@ def trip_points(env, cases, span, count, name):
 
 
 def flip(inputs, decisions):
-    """Input at the single change of a rising ramp's decisions from low to high, midway between decisions."""
-    decisions = np.asarray(decisions, dtype=bool)
-    changes = np.flatnonzero(decisions[1:] != decisions[:-1])
-    if len(changes) != 1 or decisions[0] or not decisions[-1]:
-        raise spice.SimulationFailed(f"the decisions do not change once from low to high over the ramp: {decisions.astype(int).tolist()}")
-    index = changes[0]
-    return (inputs[index] + inputs[index + 1]) / 2
+    """Trip point of a rising ramp's decisions, from the number of high ones.
+
+    For a clean step this is midway between the last low and the first high decision. A
+    comparator with memory can give a ragged edge; counting puts the trip where as many low
+    decisions lie above it as high ones below. A ramp that never goes high, or never low, fails.
+    """
+    inputs, decisions = np.asarray(inputs, dtype=float), np.asarray(decisions, dtype=bool)
+    if inputs.shape != decisions.shape or inputs.size < 2 or not np.all(np.diff(inputs) > 0):
+        raise ValueError("needs a rising ramp with one decision for each input")
+    high = int(decisions.sum())
+    if high in (0, decisions.size):
+        raise spice.SimulationFailed(f"the trip point lies outside the ramp {inputs[0] * 1e3:.3f} to {inputs[-1] * 1e3:.3f} mV")
+    index = decisions.size - high
+    return (inputs[index - 1] + inputs[index]) / 2
+
+
+# Ramp half-spans and decisions of the successive passes: each pass brackets the previous trip
+# with room for a ragged edge
+PASSES = ((8e-3, 8), (2e-3, 8), (0.6e-3, 8))
 
 
 def comparator(env, settings=(False, True), first=4e-3, second=1e-3):
     """Weights a, b and offset of the comparator in each setting (low_noise low, high), from the shift of its trip point."""
     cases = [(setting, int1, int2) for setting in settings for int1, int2 in ((0, 0), (first, 0), (0, second))]
-    expected = [-3 * int1 - 12 * int2 for _, int1, int2 in cases]
-    coarse = trip_points(env, [(*case, centre) for case, centre in zip(cases, expected)], 8e-3, 32, "coarse")
-    fine = trip_points(env, [(*case, centre) for case, centre in zip(cases, coarse)], 0.6e-3, 24, "fine")
+    centres = [-3 * int1 - 12 * int2 for _, int1, int2 in cases]
+    for number, (span, count) in enumerate(PASSES, 1):
+        centres = trip_points(env, [(*case, centre) for case, centre in zip(cases, centres)], span, count, f"pass{number}")
     found = []
     for index in range(len(settings)):
-        zero, with_first, with_second = fine[3 * index: 3 * index + 3]
+        zero, with_first, with_second = centres[3 * index: 3 * index + 3]
         found.append(loop.Comparator(a=(zero - with_first) / first, b=(zero - with_second) / second, offset=-zero))
     return found
 

@@ -19,9 +19,26 @@ TONE_DBFS = -1.0
 SUPPLIES = {"vvdda": "vdda", "vvref": "vref", "vvcm": "vcm"}
 
 
-def sine(alpha):
-    """Amplitude (V, differential) of the -1 dBFS tone on the converter's full scale of 1.2 alpha."""
-    return 1.2 * alpha * 10 ** (TONE_DBFS / 20)
+FULL_SCALE = 1.2
+
+
+def sine(full_scale=FULL_SCALE):
+    """Amplitude (V, differential) of the -1 dBFS tone on the specified full scale of 1.2 V."""
+    return full_scale * 10 ** (TONE_DBFS / 20)
+
+
+def span(steps, sample_gain):
+    """Largest differential input (V) that the array can still balance.
+
+    The input reaches the top plates scaled by sample_gain, and the nine steps together cancel at
+    most their sum, so the code clips beyond sum(steps) / sample_gain.
+    """
+    steps = np.asarray(steps, dtype=float)
+    if steps.shape != (9,) or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
+        raise ValueError("needs nine positive steps")
+    if not 0 < sample_gain <= 1.5:
+        raise ValueError(f"sampling gain {sample_gain} is out of range")
+    return float(steps.sum() / sample_gain)
 
 
 def input_at(time, amplitude):
@@ -49,15 +66,15 @@ def converter_deck(env, amplitude, stop):
     # Sine input through 1 kOhm each side
     lines.append(f"v_inp inp_drive 0 sin(0.6 {amplitude / 2:.9g} {TONE_HZ:.9g})\nr_inp inp_drive vinp 1k\n"
                  f"v_inn inn_drive 0 sin(0.6 {-amplitude / 2:.9g} {TONE_HZ:.9g})\nr_inn inn_drive vinn 1k\n")
-    lines.append(stimulus.adc_instance())
+    lines.append(stimulus.adc_instance() + converter.decision_grid())
     measures = converter.frame_measures(FRAMES, vdd)
     measures.append(f"let window_start = sample_rise1")
     measures.append(f"let window_stop = sample_rise{FRAMES} + {converter.FRAME:.6g}")
     for source in SUPPLIES:
         measures.append(f"meas tran charge_{source} integ i({source}) from=$&window_start to=$&window_stop")
     saves = ["v(sample_bridge)", "v(dvalid_bridge)", *[f"v(dout_{k}_bridge)" for k in range(9)], *[f"i({s})" for s in SUPPLIES]]
-    body = "".join(lines) + f".save {' '.join(saves)}\n"
-    body += f".control\ntran 0.1n {stop:.6g}\n" + "\n".join(measures) + "\n.endc\n"
+    body = "".join(lines) + f".save {' '.join(saves)}\n" + spice.TRANSIENT_OPTIONS
+    body += f".control\ntran {spice.TRANSIENT_STEP} {stop:.6g}\n" + "\n".join(measures) + "\n.endc\n"
     return body
 
 
@@ -73,12 +90,14 @@ def main():
     print(f"zero_low = {low:.6f}\nzero_high = {high:.6f}")
     print(f"a = {model.fast.a:.5f}\nb = {model.fast.b:.5f}\noffset_mv = {model.fast.offset * 1e3:.5f}")
     print(f"a_low_noise = {model.low_noise.a:.5f}\nb_low_noise = {model.low_noise.b:.5f}")
-    print(f"sample_gain = {model.sample_gain:.6f}", flush=True)
+    print(f"sample_gain = {model.sample_gain:.6f}")
+    print(f"span_v = {span(model.steps, model.sample_gain):.5f}", flush=True)
 
-    amplitude = sine(alpha)
+    amplitude = sine()
     stop = converter.RESET_RELEASE + 4 * converter.CYCLE + (FRAMES + 1) * converter.FRAME
     text = spice.run(converter_deck(env, amplitude, stop), env["folder"], "converter", minutes=50)
     values = spice.measures(text)
+    converter.check_frame_start(values)
     codes, instants = converter.codes(values, FRAMES, env["vdd"])
 
     # Model on the same samples from the reset state

@@ -2,11 +2,13 @@
 
 from pathlib import Path
 
-from . import spice
+from . import characterise, spice, stimulus
 
 CYCLE = 125e-9
 FRAME = 16 * CYCLE
 RESET_RELEASE = 4.25 * CYCLE
+# The logic starts frame 1 on the third rising clock edge after rst_n rises (edges at 62.5 ns + k CYCLE)
+FRAME_START = 812.5e-9
 LOGIC = spice.ROOT / "build" / "sar_cosim.vvp"
 INTERFACE = Path(__file__).with_name("logic.inc")
 
@@ -60,3 +62,19 @@ def decode(levels, vdd):
             raise spice.SimulationFailed(f"dout_{k} sits at {level:.3g} V, between the rails")
         code |= (level > vdd / 2) << k
     return code
+
+
+def decision_grid(test=False):
+    """Short-step windows on decisions 1 to 9 of every frame; test-mode decisions are all slow ones."""
+    windows = []
+    for decision in range(1, 10):
+        slow = test or decision == 9
+        windows.append(((2 + decision) * CYCLE - 1e-9, characterise.LOW_NOISE_WINDOW if slow else characterise.FAST_WINDOW))
+    return stimulus.decision_grid(windows, period=FRAME, delay=FRAME_START)
+
+
+def check_frame_start(values):
+    """The decision windows assume the first frame at FRAME_START; a logic that starts elsewhere fails."""
+    start = spice.need(values, "sample_rise1")[0]
+    if abs(start - FRAME_START) > 3e-9:
+        raise spice.SimulationFailed(f"frame 1 started at {start * 1e9:.2f} ns, not {FRAME_START * 1e9:.2f} ns")

@@ -1,7 +1,7 @@
 """Model bench: the integrator's state matrix on the core with both array halves as load.
 
-Prints the fitted NTF zeros (eigenvalues of the state matrix) and the pole radius that the
-comparator's measured low-noise weights give with it.
+Prints the fitted NTF zeros (eigenvalues of the state matrix) and, at each corner, the pole radius
+that the comparator's measured low-noise weights give with it.
 """
 
 import sys
@@ -22,6 +22,12 @@ def main():
         print(f"  {row[0]: .6f} {row[1]: .6f}")
     print(f"input vector: {gain[0]:.6f} {gain[1]:.6f}; constant (mV): {constant[0] * 1e3:.4f} {constant[1] * 1e3:.4f}")
     print(f"zero_low = {low:.6f}\nzero_high = {high:.6f}\nzero_imag = {imag:.6g}", flush=True)
+
+    # The pole radius needs the comparator's weights, a 10-minute trip-point search, so the
+    # mismatch samples (which judge only the zeros) leave it out
+    if env["seed"]:
+        print("mismatch sample: weights and pole radius not measured")
+        return
     (weights,) = characterise.comparator(env, settings=(True,))
     print(f"a = {weights.a:.5f}\nb = {weights.b:.5f}\noffset_mv = {weights.offset * 1e3:.5f}")
     print(f"pole_radius = {statefit.pole_radius(matrix, gain, weights.a, weights.b):.6f}")

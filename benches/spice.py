@@ -12,6 +12,12 @@ FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s
                    r"could not find a valid modelname|no such vector|unable to open|undefined parameter")
 
 
+# Gear integration: the trapezoidal rule rings at a latch's balance point and picks the winner
+# itself. Decisions get short steps from stimulus.decision_grid; elsewhere 2 ns is the limit.
+TRANSIENT_OPTIONS = ".options method=gear\n"
+TRANSIENT_STEP = "2n"
+
+
 class SimulationFailed(RuntimeError):
     """ngspice stopped, printed an error, or a measure found nothing."""
 
