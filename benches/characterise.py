@@ -62,7 +62,8 @@ def array_steps(env):
     where it went (the LSB node is held at VCM while capacitor 8 rests on VCM). Last, +0.5 V and
     -0.5 V are sampled and held.
     """
-    vdd, changes = env["vdd"], {"sample": [(0, 1), (400e-9, 0)]}
+    # The samplers start in hold for 100 ns, which charges the bootstrap capacitors
+    vdd, changes = env["vdd"], {"sample": [(100e-9, 1), (400e-9, 0)]}
     start, measures = 500e-9, []
     for index, k in enumerate(STEP_CAPACITORS):
         t0 = start + index * CYCLE
@@ -93,7 +94,10 @@ def integrator_frames(env, count=16, seed=11):
     """
     vdd, frame = env["vdd"], 5 * CYCLE
     residues = np.random.default_rng(seed).uniform(-10e-3, 10e-3, count)
-    changes = {"sample": [], "phi1": [], "phi2": []}
+    # reset holds the integrator nodes at VCM for the first 80 ns, as rst_n does in the converter;
+    # left at the operating point's common mode, the sharing at ss, -40 C did not finish in the
+    # first frames and the fit turned complex
+    changes = {"sample": [], "phi1": [], "phi2": [], "reset": [(80e-9, 0)]}
     times, values, measures = [0.0], [0.0], []
     for n, residue in enumerate(residues):
         t0 = 100e-9 + n * frame
@@ -107,7 +111,7 @@ def integrator_frames(env, count=16, seed=11):
         measures.append(f"meas tran second{n} find dint2 at={t0 + 4.8 * CYCLE:.6g}")
     stop = 100e-9 + count * frame
     deck = _deck("integrator frames", env,
-                 _differential_input(times, values) + _lines(vdd, changes) + stimulus.adc_instance(), stop,
+                 _differential_input(times, values) + _lines(vdd, changes, {"reset": 1}) + stimulus.adc_instance(), stop,
                  ["dtop", "dint1", "dint2"], measures)
     found = spice.measures(spice.run(deck, env["folder"], "integrator_frames"))
     measured = np.array([spice.need(found, f"residue{n}") for n in range(count)]).ravel()
@@ -124,18 +128,22 @@ def integrator(env):
 def trip_points(env, cases, span, count, name):
     """Input at which the comparator's decision flips, for each case (low_noise, int1, int2, centre).
 
-    The samplers stay on, so the top plates follow a slow differential ramp from centre - span to
-    centre + span, one decision a cycle; the integrator nodes are driven through 1 kOhm to VCM plus
+    The samplers are on through the ramp (after a hold at the start of each segment), so the top
+    plates follow a slow differential ramp from centre - span to centre + span, one decision a cycle; the integrator nodes are driven through 1 kOhm to VCM plus
     and minus half their offset. The flip lies between the two decisions around it.
     """
     vdd, segment = env["vdd"], (count + 4) * CYCLE
-    changes = {"sample": [(0, 1)], "clk_cmp": [], "low_noise": []}
+    changes = {"sample": [], "clk_cmp": [], "low_noise": []}
     windows = []
     ramp_times, ramp_values, int_points, measures = [0.0], [cases[0][3] - span], {"1": [], "2": []}, []
     for index, (low_noise, first, second, centre) in enumerate(cases):
         t0 = index * segment
         if low_noise:
             changes["low_noise"] += [(t0, 1), (t0 + segment - 0.5 * CYCLE, 0)]
+        # The samplers hold for a cycle at the start of every segment, clear of any clk_cmp edge,
+        # so that the bootstrap capacitors charge: they start empty, and at ff, 125 C they lose
+        # about 0.2 V a microsecond while the switch is on
+        changes["sample"] += [(t0 + 0.1 * CYCLE, 0), (t0 + 1.25 * CYCLE, 1)]
         # Three decisions before the ramp bring the comparator into its working range; they are not read
         for step in range(-3, count):
             rise = t0 + (step + 3.5) * CYCLE

@@ -48,6 +48,21 @@ Test-mode linearity missed the comparator's noise
 Sampler and array
 -----------------
 
+Trip-point ramps at ss_cold and ff_hot missed the trip point
+   The samplers were on from time zero to the end of a 9 us ramp. Their bootstrap capacitors
+   start empty, so at ss, -40 C the switch gate sat at 1.40 V with the input at 0.6 V and the top
+   plates lagged the ramp by several mV (a 1.5 us excerpt of the ss_cold deck); at ff, 125 C the
+   gate droops about 0.2 V a microsecond while the switch is on. Every segment now starts with
+   one cycle of hold, and the gate then reaches 2.18 V at ss_cold (same excerpt).
+
+The integrator fit turned complex at ss_cold
+   The first sign-off run fitted zeros 0.7615 +- 0.053j at ss_cold with a v2-to-v1 term of
+   -0.018 and a fit residual of 14 uV, against 0.5 uV at tt. The integrator nodes started from
+   the operating point's common mode, and at ss, -40 C the sharing did not finish in the first
+   frames (top plate and int1 still 0.21 mV apart after phi1). The bench now holds reset for the
+   first 80 ns, as rst_n does in the converter: the same deck then fits 0.7405 and 0.7627, real,
+   with a residual under 0.01 uV.
+
 Bootstrap delay inverter overshot to 2.40 V at ff
    A long-channel pull-up left its output weakly held and the rising input kicked it. The
    inverter was removed; the second bottom-plate reset device is gated by ctl, which rises only

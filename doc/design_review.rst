@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the specification and
-the plan, and again once the first circuits ran. Each row below is a failing case that was worked
-through (by hand or in a block simulation), its severity, what was changed, and the bench or run
-that now covers it. No limit of the specification was eased for any of them.
+Rows R1 to R8 are the cases that the first review of the plan found, T1 and T2 those of its
+second review, both made by reading the plan and the specification; rows A are cases met while
+the first circuits ran. Each row gives the failing case, its severity, what was changed or why
+nothing was, and the bench or run that covers it now. No limit of the specification was eased
+for any of them. Figures name their run; all come from schematics.
 
 .. list-table::
    :header-rows: 1
