@@ -45,9 +45,6 @@ Test-mode linearity missed the comparator's noise
    before every decision, and counts, for every decision closer than 5 sigma to its threshold,
    the code that the other decision gives. It is a command bench, since it runs both.
 
-Sampler and array
------------------
-
 Trip-point ramps at ss_cold and ff_hot missed the trip point
    The samplers were on from time zero to the end of a 9 us ramp. Their bootstrap capacitors
    start empty, so at ss, -40 C the switch gate sat at 1.40 V with the input at 0.6 V and the top
@@ -62,6 +59,9 @@ The integrator fit turned complex at ss_cold
    frames (top plate and int1 still 0.21 mV apart after phi1). The bench now holds reset for the
    first 80 ns, as rst_n does in the converter: the same deck then fits 0.7405 and 0.7627, real,
    with a residual under 0.01 uV.
+
+Sampler and array
+-----------------
 
 Bootstrap delay inverter overshot to 2.40 V at ff
    A long-channel pull-up left its output weakly held and the rising input kicked it. The

@@ -93,7 +93,8 @@ for any of them. Figures name their run; all come from schematics.
        pairs. The logic holds it high in test mode, together with reset, and keeps low_noise low.
        Decision time and noise are measured in that state.
      - ``decision`` bench (residue_off high is one of its settings); ``noise`` bench figure
-       noise_test_uv; ``testmode`` row.
+       noise_test_uv (152.3 uV rms at tt in the testmode bench, a .noise estimate); ``testmode``
+       row, which counts every code that this noise can reach.
    * - T2
      - The plan accepted a span of +-1.2 alpha V (about +-1.16 V) against the specified +-1.2 V,
        and every bench scaled to it. An input held at 1.19 V clips, its 28 mV residue charges v1
@@ -108,7 +109,9 @@ for any of them. Figures name their run; all come from schematics.
        to 1.81 units across the three corners, so 2 units keep the span at or above 1.2 V. The
        tone is now set from 1.2 V. A new row holds the span at every corner.
      - Row full_scale_span (``convert.span_v``, sum of the measured steps over the measured
-       sampling gain, at least 1.2 V) at every corner; ``convert`` and ``testmode`` rows.
+       sampling gain, at least 1.2 V) at every corner: 1.2159, 1.2228 and 1.2072 V at tt,
+       ss_cold and ff_hot in the sign-off run of commit f4da277 (schematic), against 1.1429 V at
+       tt before the change; ``convert`` and ``testmode`` rows.
    * - A1
      - The plan says that the P half goes up when cmp_p wins. With cmp_p high for top_p above
        top_n, that step widens the difference and the conversion runs away.
@@ -148,7 +151,41 @@ for any of them. Figures name their run; all come from schematics.
    * - A6
      - The bootstrap's boost and gate nodes reach about 3.1 V against the substrate, above the
        plan's rule of no terminal pair above vdd (gate to bulk and junction of the main switch and
-       its helpers). The channel keeps the oxide at about vdda while the switch is on.
+       its auxiliary devices). The channel keeps the oxide at about vdda while the switch is on.
      - medium
      - None yet. Not checked against the kit's reliability rules. Listed in signoff/pending.
      - Block simulation of bootstrap_switch.
+   * - A7
+     - The residue pairs' weights in the fast setting fall short of 3 and 12 and move with the
+       corner: a = 2.46, b = 9.85 at tt, 2.71 and 10.85 at ss_cold, 1.96 and 7.70 at ff_hot, while
+       the low-noise setting holds 2.83 and 11.15 to 11.30 (trip-point search of the ``convert``
+       bench in the sign-off run, schematic). Decisions 1 to 8 then see less of the integrator
+       sum than decision 9 does.
+     - medium
+     - None yet. The model takes both settings' weights from the corner, so the code error
+       against it stays small; what it costs in SNDR waits for the model's SNDR. Listed in
+       signoff/pending.
+     - ``convert`` bench (printed a, b, a_low_noise, b_low_noise); the model's SNDR (not built yet).
+   * - A8
+     - Under mismatch the integrator fit can turn complex: seeded sample 4 at tt fits 0.7523 +-
+       0.0094j, because a v2-to-v1 term of -0.0013 in the state matrix outweighs the 0.024
+       spread of p1 and p2 (sign-off run of commit f4da277, schematic). The other nine samples
+       fit real zeros from 0.7372 to 0.7671.
+     - high
+     - None yet; the source of the coupling is not found. Listed in signoff/pending.
+     - ``model`` row ntf_zeros_real_mismatch.
+   * - A9
+     - Test mode misses 1 LSB at ss_cold: 1.1427 LSB, of which 0.8573 is the noiseless distance
+       of one level from the line through the two end codes and the rest a level that decides
+       0.142 mV from a threshold against 90 uV rms of comparator noise (same run).
+     - medium
+     - None yet. Listed in signoff/pending.
+     - ``testmode`` row test_mode_linearity.
+
+Run time
+--------
+
+The sign-off run of commit f4da277 (``make check`` on a clean clone, 8 cores) took 52 minutes of
+wall time and 4.8 hours of CPU time. Its longest bench run, ``convert`` at ss_cold, took 52
+minutes of one core: about 30 minutes of trip-point searches and 20 minutes of the whole
+converter. ``model`` took 18 to 20 minutes a corner and ``testmode`` 17.
