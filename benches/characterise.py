@@ -129,8 +129,8 @@ def trip_points(env, cases, span, count, name):
     """Input at which the comparator's decision flips, for each case (low_noise, int1, int2, centre).
 
     The samplers are on through the ramp (after a hold at the start of each segment), so the top
-    plates follow a slow differential ramp from centre - span to centre + span, one decision a cycle; the integrator nodes are driven through 1 kOhm to VCM plus
-    and minus half their offset. The flip lies between the two decisions around it.
+    plates follow a slow differential ramp from centre - span to centre + span, one decision a
+    cycle; the integrator nodes are driven through 1 kOhm to VCM plus and minus half their offset. The flip lies between the two decisions around it.
     """
     vdd, segment = env["vdd"], (count + 4) * CYCLE
     changes = {"sample": [], "clk_cmp": [], "low_noise": []}

@@ -27,20 +27,6 @@ def sine(full_scale=FULL_SCALE):
     return full_scale * 10 ** (TONE_DBFS / 20)
 
 
-def span(steps, sample_gain):
-    """Largest differential input (V) that the array can still balance.
-
-    The input reaches the top plates scaled by sample_gain, and the nine steps together cancel at
-    most their sum, so the code clips beyond sum(steps) / sample_gain.
-    """
-    steps = np.asarray(steps, dtype=float)
-    if steps.shape != (9,) or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
-        raise ValueError("needs nine positive steps")
-    if not 0 < sample_gain <= 1.5:
-        raise ValueError(f"sampling gain {sample_gain} is out of range")
-    return float(steps.sum() / sample_gain)
-
-
 def input_at(time, amplitude):
     return amplitude * math.sin(2 * math.pi * TONE_HZ * time)
 
@@ -91,7 +77,7 @@ def main():
     print(f"a = {model.fast.a:.5f}\nb = {model.fast.b:.5f}\noffset_mv = {model.fast.offset * 1e3:.5f}")
     print(f"a_low_noise = {model.low_noise.a:.5f}\nb_low_noise = {model.low_noise.b:.5f}")
     print(f"sample_gain = {model.sample_gain:.6f}")
-    print(f"span_v = {span(model.steps, model.sample_gain):.5f}", flush=True)
+    print(f"span_v = {loop.span(model.steps, model.sample_gain):.5f}", flush=True)
 
     amplitude = sine()
     stop = converter.RESET_RELEASE + 4 * converter.CYCLE + (FRAMES + 1) * converter.FRAME

@@ -88,7 +88,22 @@ def convert(loop, samples, state=(0.0, 0.0), test=False):
 
 
 def code_voltage(loop, codes):
-    """Differential input that each code stands for: the sum of its signed steps."""
+    """Differential input that each code stands for: the sum of its signed steps, referred back
+    through the sampling gain and offset to the input."""
     codes = np.asarray(codes)
     signs = np.array([[1 if code >> (BITS - 1 - i) & 1 else -1 for i in range(BITS)] for code in codes.ravel()])
-    return (signs @ loop.steps).reshape(codes.shape)
+    return ((signs @ loop.steps - loop.sample_offset) / loop.sample_gain).reshape(codes.shape)
+
+
+def span(steps, sample_gain):
+    """Largest differential input (V) that the array can still balance.
+
+    The input reaches the top plates scaled by sample_gain, and the nine steps together cancel at
+    most their sum, so the code clips beyond sum(steps) / sample_gain.
+    """
+    steps = np.asarray(steps, dtype=float)
+    if steps.shape != (BITS,) or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
+        raise ValueError("needs nine positive steps")
+    if not 0 < sample_gain <= 1.5:
+        raise ValueError(f"sampling gain {sample_gain} is out of range")
+    return float(steps.sum() / sample_gain)

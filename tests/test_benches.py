@@ -91,23 +91,6 @@ def test_sine_amplitude_is_one_db_below_full_scale():
     assert convert.sine(0.6) == pytest.approx(0.6 * 0.891251, rel=1e-6)
 
 
-def test_span_is_the_step_sum_over_the_sampling_gain():
-    steps = 0.6 / 32 * np.array([16, 8, 4, 2, 1, 0.5, 0.25, 0.125, 0.0625]) * 2
-    assert convert.span(steps, 1.0) == pytest.approx(1.2 * 31.9375 / 32)
-    assert convert.span(steps, 0.5) == pytest.approx(2 * 1.2 * 31.9375 / 32)
-    assert convert.span(steps * 0.95, 0.95) == pytest.approx(convert.span(steps, 1.0))
-
-
-def test_span_refuses_garbled_steps():
-    with pytest.raises(ValueError):
-        convert.span(np.ones(8), 1.0)
-    with pytest.raises(ValueError):
-        convert.span(-np.ones(9), 1.0)
-    with pytest.raises(ValueError):
-        convert.span(np.ones(9), 0.0)
-    with pytest.raises(ValueError):
-        convert.span(np.full(9, np.nan), 1.0)
-
 
 def test_endpoint_distance():
     inputs = np.linspace(-1, 1, 8)

@@ -47,6 +47,15 @@ def test_plain_sar_error_within_half_lsb():
     assert np.all(np.diff(codes) >= 0)
 
 
+def test_code_voltage_refers_back_through_the_sampling_gain():
+    half = ideal_loop()
+    half.sample_gain, half.sample_offset = 0.5, 1e-3
+    inputs = np.linspace(-1.15, 1.15, 41)
+    codes, residues, _ = loop.convert(half, inputs, test=True)
+    # top = 0.5 x + offset, so the input misses the code's voltage by residue / 0.5
+    assert inputs - loop.code_voltage(half, codes) == pytest.approx(residues / 0.5)
+
+
 def test_residue_is_second_order_shaped():
     # With a = p1/(1 - p1) and b = p2/((1 - p1)(1 - p2)), r = (1 - p1 z^-1)(1 - p2 z^-1) e exactly
     p1, p2 = 0.74, 0.76
@@ -112,3 +121,21 @@ def test_pole_radius_of_integer_weights():
     poles = np.sort(statefit.poles(matrix, gain, 3.0, 12.0).real)
     assert poles == pytest.approx([-0.1893, 0.1606], abs=2e-4)
     assert statefit.pole_radius(matrix, gain, 0.74 / 0.26, 0.76 / (0.26 * 0.24)) == pytest.approx(0, abs=1e-6)
+
+
+def test_span_is_the_step_sum_over_the_sampling_gain():
+    steps = 0.6 / 32 * np.array([16, 8, 4, 2, 1, 0.5, 0.25, 0.125, 0.0625]) * 2
+    assert loop.span(steps, 1.0) == pytest.approx(1.2 * 31.9375 / 32)
+    assert loop.span(steps, 0.5) == pytest.approx(2 * 1.2 * 31.9375 / 32)
+    assert loop.span(steps * 0.95, 0.95) == pytest.approx(loop.span(steps, 1.0))
+
+
+def test_span_refuses_garbled_steps():
+    with pytest.raises(ValueError):
+        loop.span(np.ones(8), 1.0)
+    with pytest.raises(ValueError):
+        loop.span(-np.ones(9), 1.0)
+    with pytest.raises(ValueError):
+        loop.span(np.ones(9), 0.0)
+    with pytest.raises(ValueError):
+        loop.span(np.full(9, np.nan), 1.0)
