@@ -172,3 +172,19 @@ Every logic output arrived 1 ns late
 The first frame ignored TEST
    The synchroniser of ``test`` was cleared by the synchronised reset, so the first frame after
    reset was always a normal one. It is now cleared by ``rst_n`` itself.
+
+Open failures
+-------------
+
+These are measured misses without a fix yet; each stands in signoff/pending with its figure.
+
+Test mode missed 1 LSB at ss_cold
+   1.1427 LSB in the sign-off run of commit f4da277 (schematic). Of it, 0.8573 is the noiseless
+   distance of level 2 from the line through the two end codes; the rest is level 7, which
+   decides 0.142 mV from a threshold against 90 uV rms of test-setting noise, flipped one code.
+   Not worked on yet.
+
+One mismatch sample fitted complex zeros
+   Sample 4 at tt in the same run: 0.7523 +- 0.0094j. Its state matrix holds a v2-to-v1 term of
+   -0.0013, against at most 0.00045 in the other nine samples, which outweighs the 0.024 spread of
+   p1 and p2. The coupling's source is not found yet.
