@@ -10,14 +10,22 @@ from . import spice
 VIN = 0.5e-3
 CYCLE = 125e-9
 MEASURED = 2
-# A node has started when it has moved by this fraction of vdda
+# A node has started when it has moved by this fraction of vdda from its level at its stage's edge
 START = 0.01
+# The latch takes over when the common mode of out has fallen by this fraction of vdda
+HANDOVER = 0.05
+# The regeneration's time constant is read while the output difference grows from 4 to 16 times
+# its value at hand-over
+GROWTH = (4.0, 16.0)
+ADMITTANCE_FREQUENCY = 1e8
 SETTINGS = {"low_noise": {"low_noise": 1, "residue_off": 0},
             "fast": {"low_noise": 0, "residue_off": 0},
             "test": {"low_noise": 0, "residue_off": 1}}
 PAIRS = {"x": ("x_p", "x_n"), "d": ("d_p", "d_n"), "e": ("e_p", "e_n"), "out": ("out_p", "out_n")}
 EXTRA = {"x": ("x_ln_p", "x_ln_n"), "d": ("d_ln_p", "d_ln_n"), "e": ("e_ln_p", "e_ln_n")}
 HELD = ["tail", "s2"]
+EDGES = ["late"]
+SIGNS = {"plus": 1, "minus": -1}
 SUPPLIES = ("vvdda vdda 0 {vdd}\nvvref vref_source 0 1.2\nrvref vref_source vref 100\n"
             "vvcm vcm_source 0 0.6\nrvcm vcm_source vcm 100\n")
 LOAD = ("xdac_p top_p vcm 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vref vcm vdda 0 cdac\n"
@@ -37,18 +45,21 @@ def control(name, level, vdd):
 
 
 def vectors(env):
-    names = [node for pair in PAIRS.values() for node in pair] + [n for pair in EXTRA.values() for n in pair] + HELD
+    names = ([node for pair in PAIRS.values() for node in pair] + [n for pair in EXTRA.values() for n in pair]
+             + HELD + EDGES)
     return names, [f"v({inner(env, 'xcore', node)})" for node in names]
 
 
-def transient_deck(env, setting):
-    """Three decisions at +VIN with the integrator held at vcm and both array halves as load."""
+def transient_deck(env, setting, sign):
+    """Three decisions at sign * VIN with the integrator held at vcm and both array halves as load."""
     vdd, levels = env["vdd"], SETTINGS[setting]
     _, saves = vectors(env)
     saves = " ".join(["v(clk_cmp)"] + saves)
-    return (spice.preamble(f"comparator noise, {setting} setting, transient", env)
+    name = f"transient_{setting}_{sign}"
+    vin = SIGNS[sign] * VIN
+    return (spice.preamble(f"comparator noise, {setting} setting, transient at {vin * 1e3:+.1f} mV", env)
             + SUPPLIES.format(vdd=vdd)
-            + f"vtop_p top_p_source 0 {0.6 + VIN / 2:.7g}\nvtop_n top_n_source 0 {0.6 - VIN / 2:.7g}\n"
+            + f"vtop_p top_p_source 0 {0.6 + vin / 2:.7g}\nvtop_n top_n_source 0 {0.6 - vin / 2:.7g}\n"
             "rtop_p top_p_source top_p 1k\nrtop_n top_n_source top_n 1k\n"
             f"vclk clk_source 0 pulse(0 {vdd} {CYCLE / 2:.6g} 0.2n 0.2n {CYCLE / 2 - 0.2e-9:.6g} {CYCLE:.6g})\n"
             "rclk clk_source clk_cmp 1k\n"
@@ -58,7 +69,7 @@ def transient_deck(env, setting):
             "+ cmp_p cmp_n vcm vdda 0 core\ncload_p cmp_p 0 5f\ncload_n cmp_n 0 5f\n"
             + spice.TRANSIENT_OPTIONS
             + f".control\nsave {saves}\ntran 0.05n {(MEASURED + 1.5) * CYCLE:.6g} 0 0.05n\nlinearize\n"
-            + f"wrdata transient_{setting}.dat {saves}\n.endc\n")
+            + f"wrdata {name}.dat {saves}\n.endc\n")
 
 
 def first_crossing(time, values, level, start, rising=True):
@@ -71,28 +82,96 @@ def first_crossing(time, values, level, start, rising=True):
     return float(crossings[0]) if crossings.size else None
 
 
-def stage_windows(time, waves, vdd, start):
-    """Start of each stage's integration and the moment the latch regenerates, after start.
+def stage_marks(time, waves, vdd, start):
+    """Edges of the decision whose clk_cmp rises at start.
 
-    Stage 1 starts when the common mode of x has risen by START vdda, stage 2 when that of d has,
-    the latch's input stage when that of e has fallen by as much, and regeneration when either
-    output has fallen by 5 % of vdda.
+    Each stage is bounded by its controlling edges: x from clk_cmp to late, the second stage
+    from late, and the latch's input pair from late, each from the moment its own node has
+    moved by START vdda from its level at that edge, to the hand-over, where the common mode
+    of out has fallen by HANDOVER vdda from its level at late.
     """
     common = {name: (np.asarray(waves[a]) + np.asarray(waves[b])) / 2 for name, (a, b) in PAIRS.items()}
-    marks = {"x": first_crossing(time, common["x"], START * vdd, start),
-             "d": first_crossing(time, common["d"], START * vdd, start),
-             "e": first_crossing(time, common["e"], (1 - START) * vdd, start, rising=False),
-             "out": first_crossing(time, np.minimum(waves["out_p"], waves["out_n"]), 0.95 * vdd, start, rising=False)}
+
+    def moved(name, edge, fraction, rising):
+        level = at(time, common[name], edge) + (fraction if rising else -fraction) * vdd
+        return first_crossing(time, common[name], level, edge, rising)
+
+    late = first_crossing(time, waves["late"], vdd / 2, start)
+    if late is None:
+        raise spice.SimulationFailed(f"late did not rise after {start * 1e9:.2f} ns")
+    marks = {"start": start, "x": moved("x", start, START, True), "late": late,
+             "d": moved("d", late, START, True), "e": moved("e", late, START, False),
+             "handover": moved("out", late, HANDOVER, False)}
     missing = [name for name, value in marks.items() if value is None]
     if missing:
         raise spice.SimulationFailed(f"no {', '.join(missing)} edge found after {start * 1e9:.2f} ns")
-    # In the fast setting the second stage runs from the start, so its integration counts from
-    # the later of the two starts
-    marks["d"] = max(marks["d"], marks["x"])
-    order = [marks[name] for name in ("x", "d", "e", "out")]
-    if not all(later >= earlier for earlier, later in zip(order, order[1:])):
-        raise spice.SimulationFailed("the stages started out of order: " + ", ".join(f"{t * 1e9:.3f} ns" for t in order))
+
+    # Before d moves, e integrates no difference from the second stage
+    marks["e"] = max(marks["e"], marks["d"])
+    order = [marks[name] for name in ("start", "x", "late", "d", "e", "handover")]
+    if not (all(later >= earlier for earlier, later in zip(order, order[1:])) and order[1] < order[2]
+            and order[4] < order[5]):
+        raise spice.SimulationFailed("the decision's edges are out of order: "
+                                     + ", ".join(f"{name} {marks[name] * 1e9:.3f} ns" for name in marks))
     return marks
+
+
+def agreed_marks(first, second, tolerance=0.05):
+    """Mean of two runs' marks, which must agree within tolerance of the decision's length."""
+    span = max(first["handover"] - first["start"], second["handover"] - second["start"])
+    apart = {name: abs(first[name] - second[name]) for name in first}
+    if set(first) != set(second) or max(apart.values()) > tolerance * span:
+        raise spice.SimulationFailed("the two inputs' decisions run apart: "
+                                     + ", ".join(f"{name} {value * 1e9:.3f} ns" for name, value in apart.items()))
+    return {name: (first[name] + second[name]) / 2 for name in first}
+
+
+def paired_difference(plus, minus, pair, grid, vin=VIN):
+    """Gain from the signal pair to a node pair's difference at each time of grid.
+
+    plus and minus are (time, waves) of the runs at +vin and -vin. Their difference over 2 vin
+    cancels whatever the stage adds of its own.
+    """
+    grid = np.atleast_1d(np.asarray(grid, dtype=float))
+    if not (np.all(np.isfinite(grid)) and vin > 0):
+        raise ValueError(f"needs finite times and a positive input, not {vin}")
+
+    def difference(run):
+        time, waves = run
+        if not (np.all(np.diff(time) > 0) and time[0] <= grid.min() and time[-1] >= grid.max()):
+            raise ValueError("the runs must rise in time and cover the times asked for")
+        p, n = PAIRS[pair]
+        for node in (p, n):
+            if len(waves[node]) != len(time) or not np.all(np.isfinite(waves[node])):
+                raise ValueError(f"{node} is not a finite wave on the time grid")
+        return np.interp(grid, time, waves[p]) - np.interp(grid, time, waves[n])
+    return (difference(plus) - difference(minus)) / (2 * vin)
+
+
+def paired_gain(plus, minus, pair, start, end, vin=VIN):
+    """Gain from the signal pair to a node pair's difference, averaged from start to end."""
+    if not (math.isfinite(start) and math.isfinite(end) and end >= start):
+        raise ValueError(f"needs start <= end, not {start}, {end}")
+    return float(np.mean(paired_difference(plus, minus, pair, np.linspace(start, end, 201), vin)))
+
+
+def regeneration(time, gain, handover, growth=GROWTH):
+    """Time constant of the regeneration and the gain at hand-over that its growth extrapolates to.
+
+    gain is the gain to the output difference at each time. Where the latch still takes in its
+    input stage after hand-over, the extrapolated gain is larger than the one read there.
+    """
+    time, gain = np.asarray(time, dtype=float), np.abs(np.asarray(gain, dtype=float))
+    if time.shape != gain.shape or not (np.all(np.diff(time) > 0) and np.all(np.isfinite(gain))):
+        raise ValueError("needs a rising time grid with one finite gain for each point")
+    first = float(np.interp(handover, time, gain))
+    if not first > 0:
+        raise ValueError(f"no output difference at hand-over ({first})")
+    low, high = (first_crossing(time, gain, factor * first, handover) for factor in growth)
+    if low is None or high is None or high <= low:
+        raise spice.SimulationFailed(f"the output difference did not grow {growth[1]:g} times after hand-over")
+    constant = (high - low) / math.log(growth[1] / growth[0])
+    return constant, growth[0] * first * math.exp(-(low - handover) / constant)
 
 
 def effective_window(own, next_stage):
@@ -107,6 +186,17 @@ def effective_window(own, next_stage):
     return (own + next_stage / 2) ** 2 / (own + next_stage / 3)
 
 
+def first_stage_window(window, at_late, after):
+    """Window of x, lengthened by the growth of its gain after late where x still integrates.
+
+    The timer freezes x, but the common sources can go on feeding it. The noise of that charge
+    scales with its signal, so the window grows in proportion to the gain.
+    """
+    if not (window > 0 and at_late > 0 and after > 0 and all(map(math.isfinite, (window, at_late, after)))):
+        raise ValueError(f"needs a positive window and gains, not {window}, {at_late}, {after}")
+    return window * max(1.0, after / at_late)
+
+
 def windowed_rms(frequency, density, window):
     """rms of a noise density (V/sqrt(Hz), one-sided) seen by an integration of length window."""
     frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
@@ -116,6 +206,24 @@ def windowed_rms(frequency, density, window):
         raise ValueError("densities must be finite and non-negative, and the window positive")
     argument = np.pi * frequency * window
     weight = np.sinc(argument / np.pi) ** 2
+    return float(np.sqrt(np.trapezoid(density ** 2 * weight, frequency)))
+
+
+def regeneration_rms(frequency, density, capacitance, conductance):
+    """rms output difference, referred to the hand-over, of a latch that regenerates with C/G.
+
+    density is the differential noise current into the held outputs (A/sqrt(Hz), one-sided).
+    Current that arrives s after the hand-over counts as exp(-s G / C) / C of initial difference.
+    """
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.size < 10 or not np.all(np.diff(frequency) > 0):
+        raise ValueError("needs a rising frequency grid with one density for each point")
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+        raise ValueError("densities must be finite and non-negative")
+    if not (math.isfinite(capacitance) and capacitance > 0 and math.isfinite(conductance) and conductance > 0):
+        raise ValueError(f"the latch must regenerate: C {capacitance} F, G {conductance} S")
+    constant = capacitance / conductance
+    weight = (constant / capacitance) ** 2 / (1 + (2 * np.pi * frequency * constant) ** 2)
     return float(np.sqrt(np.trapezoid(density ** 2 * weight, frequency)))
 
 
@@ -134,7 +242,7 @@ def current_output(env, setting, pair, level):
     lines, terms = [], []
     for side, sign in (("p", 1), ("n", -1)):
         node = PAIRS[pair][0 if side == "p" else 1]
-        lines.append(f"vh_{node} hold_{node} 0 {level[node]:.6g}")
+        lines.append(f"vh_{node} hold_{node} 0 dc {level[node]:.6g} ac 0")
         members = [node] + ([EXTRA[pair][0 if side == "p" else 1]] if low_noise and pair in EXTRA else [])
         for member in members:
             lines.append(f"vam_{member} hold_{node} {inner(env, 'xhold', member)} 0")
@@ -173,6 +281,30 @@ def noise_deck(env, setting, stage, level):
             + current_output(env, setting, stage, level)
             + f".control\nnoise v(out) vdiff {FREQUENCIES}\nsetplot noise1\n"
             + f"wrdata noise_{setting}_{stage}.dat inoise_spectrum\n.endc\n")
+
+
+def latch_deck(env, setting, level):
+    """.noise of the latch at hand-over, then its differential admittance at out.
+
+    d, e and out are held at their hand-over levels and the output is the differential current
+    into out, so the latch's input pair is left to stage e. vdiff only completes the .noise line.
+    """
+    vdd, frequency = env["vdd"], ADMITTANCE_FREQUENCY
+    held = [f"vh_tail {inner(env, 'xhold', 'tail')} 0 {level['tail']:.6g}",
+            f"vh_ramp {inner(env, 'xhold', 'ramp')} 0 0",
+            f"vh_e_p {inner(env, 'xhold', 'e_p')} 0 {level['e_p']:.6g}",
+            f"vh_e_n {inner(env, 'xhold', 'e_n')} 0 {level['e_n']:.6g}",
+            f"vs_d_p hold_in_d_p 0 {level['d_p']:.6g}", f"vdiff {inner(env, 'xhold', 'd_p')} hold_in_d_p dc 0 ac 1",
+            f"vs_d_n {inner(env, 'xhold', 'd_n')} 0 {level['d_n']:.6g}"]
+    return (spice.preamble(f"comparator noise, {setting} setting, latch", env) + SUPPLIES.format(vdd=vdd)
+            + hold_lines(env, setting, vdd, 1)
+            + "rh_p hold_cm hold_top_p 1k noisy=0\nrh_n hold_cm hold_top_n 1k noisy=0\n"
+            + "\n".join(held) + "\n" + current_output(env, setting, "out", level)
+            + f".control\nnoise v(out) vdiff {FREQUENCIES}\nsetplot noise1\n"
+            + f"wrdata latch_{setting}.dat onoise_spectrum\n"
+            + f"alter vh_out_p ac = 0.5\nalter vh_out_n ac = -0.5\nac lin 1 {frequency:.6g} {frequency:.6g}\n"
+            + f"let g_latch = -real(v(out))\nlet c_latch = imag(v(out))/(2*pi*{frequency:.6g})\n"
+            + "print g_latch c_latch\n.endc\n")
 
 
 def reset_deck(env, setting):
@@ -219,48 +351,78 @@ def at(time, values, when):
     return float(np.interp(when, time, values))
 
 
-def estimate(env, setting):
-    """Every term of the comparator's noise in one setting, referred to the signal pair (V rms)."""
+def decision(env, setting, sign):
+    """Waveforms and marks of the measured decision at an input of sign VIN."""
     vdd, folder = env["vdd"], env["folder"]
     names, _ = vectors(env)
-    spice.run(transient_deck(env, setting), folder, f"transient_{setting}")
-    time, columns = spice.read_table(folder / f"transient_{setting}.dat", ["clk_cmp"] + names)
+    name = f"transient_{setting}_{sign}"
+    spice.run(transient_deck(env, setting, sign), folder, name)
+    time, columns = spice.read_table(folder / f"{name}.dat", ["clk_cmp"] + names)
     time = np.asarray(time)
-    waves = {name: np.asarray(values) for name, values in columns.items()}
+    waves = {node: np.asarray(values) for node, values in columns.items()}
     start = first_crossing(time, waves["clk_cmp"], vdd / 2, MEASURED * CYCLE)
     if start is None:
-        raise spice.SimulationFailed("clk_cmp did not rise for the measured decision")
-    marks = stage_windows(time, waves, vdd, start)
-    windows = {"x": marks["d"] - marks["x"], "d": marks["e"] - marks["d"], "e": marks["out"] - marks["e"]}
-    if min(windows["d"], windows["e"]) <= 0 or windows["x"] < 0:
-        raise spice.SimulationFailed(f"a stage has no integration window: {windows}")
-    middle = {"x": marks["x"] + windows["x"] / 2, "d": marks["d"] + windows["d"] / 2, "e": marks["e"] + windows["e"] / 2}
+        raise spice.SimulationFailed(f"{name}: clk_cmp did not rise for the measured decision")
+    return (time, waves), stage_marks(time, waves, vdd, start)
 
-    # Gain from the signal pair to each stage's output, read where the next stage is half done
-    def difference(pair, when):
-        p, n = PAIRS[pair]
-        return at(time, waves[p], when) - at(time, waves[n], when)
-    gains = {"x": -difference("x", middle["d"]) / VIN, "d": difference("d", middle["e"]) / VIN,
-             "e": -difference("e", marks["out"]) / VIN}
+
+def estimate(env, setting):
+    """Every term of the comparator's noise in one setting, referred to the signal pair (V rms)."""
+    folder = env["folder"]
+    names, _ = vectors(env)
+    runs, marks = {}, {}
+    for sign in SIGNS:
+        runs[sign], marks[sign] = decision(env, setting, sign)
+    mark = agreed_marks(marks["plus"], marks["minus"])
+    plus, minus = runs["plus"], runs["minus"]
+
+    # Gains of what the next stage reads: x over the second stage, d over the latch's input pair,
+    # and e at hand-over
+    gains = {"x_late": -paired_gain(plus, minus, "x", mark["late"], mark["late"]),
+             "x": -paired_gain(plus, minus, "x", mark["d"], mark["handover"]),
+             "d": paired_gain(plus, minus, "d", mark["e"], mark["handover"]),
+             "e": -paired_gain(plus, minus, "e", mark["handover"], mark["handover"])}
     if not all(math.isfinite(g) and g > 0 for g in gains.values()):
         raise spice.SimulationFailed(f"the stage gains have the wrong sign or are not finite: {gains}")
 
+    # Windows from the edges
+    windows = {"x": mark["late"] - mark["x"], "d": mark["e"] - mark["d"], "e": mark["handover"] - mark["e"]}
+    effective = {"x": first_stage_window(windows["x"], gains["x_late"], gains["x"]),
+                 "d": effective_window(windows["d"], windows["e"]), "e": windows["e"]}
+
+    def level(when):
+        return {node: (at(plus[0], plus[1][node], when) + at(minus[0], minus[1][node], when)) / 2 for node in names}
+
     terms = {}
-    effective = {"x": effective_window(windows["x"], windows["d"]), "d": effective_window(windows["d"], windows["e"]),
-                 "e": windows["e"]}
+    middle = {"x": (mark["x"] + mark["late"]) / 2, "d": (mark["d"] + mark["handover"]) / 2,
+              "e": (mark["e"] + mark["handover"]) / 2}
     referral = {"x": 1.0, "d": gains["x"], "e": gains["d"]}
     for stage in ("x", "d", "e"):
-        level = {name: at(time, waves[name], middle[stage]) for name in names}
-        spice.run(noise_deck(env, setting, stage, level), folder, f"noise_{setting}_{stage}")
+        spice.run(noise_deck(env, setting, stage, level(middle[stage])), folder, f"noise_{setting}_{stage}")
         frequency, density = read_spectrum(folder / f"noise_{setting}_{stage}.dat")
         terms[f"stage_{stage}"] = windowed_rms(frequency, density, effective[stage]) / referral[stage]
+
+    # Regeneration, with the time constant of the runs and referred through out at hand-over.
+    # The held latch regenerates more slowly than the runs, since its e nodes can't follow out.
+    grid = plus[0][(plus[0] >= mark["handover"]) & (plus[0] <= mark["handover"] + 2 * CYCLE / 5)]
+    constant, gains["out"] = regeneration(grid, paired_difference(plus, minus, "out", grid), mark["handover"])
+    if paired_gain(plus, minus, "out", mark["handover"], mark["handover"]) >= 0:
+        raise spice.SimulationFailed("out_p does not fall first for a positive input")
+    found = spice.measures(spice.run(latch_deck(env, setting, level(mark["handover"])), folder, f"latch_{setting}"))
+    conductance, capacitance_out = spice.need(found, "g_latch", "c_latch")
+    frequency, density = read_spectrum(folder / f"latch_{setting}.dat")
+    terms["latch"] = regeneration_rms(frequency, density, capacitance_out, capacitance_out / constant) / gains["out"]
+
     found = spice.measures(spice.run(reset_deck(env, setting), folder, f"reset_{setting}"))
     capacitance = {}
     for pair in ("x", "d", "e"):
         capacitance[pair] = spice.need(found, *[f"c_{node}" for node in PAIRS[pair]])
         terms[f"reset_{pair}"] = reset_noise(capacitance[pair], env["temp"]) / gains[pair]
+    capacitance["out"] = [capacitance_out]
     total = math.sqrt(sum(value ** 2 for value in terms.values()))
-    return total, terms, gains, windows, capacitance
+    details = {"windows": windows, "effective": effective, "gains": gains, "capacitance": capacitance,
+               "conductance": conductance, "constant": constant, "marks": mark}
+    return total, terms, details
 
 
 LABELS = {"low_noise": "noise_uv", "fast": "noise_fast_uv", "test": "noise_test_uv"}
@@ -271,11 +433,18 @@ def main():
     print(f"noise bench at {env['corner'] or 'an unnamed corner'} (.noise estimate)", flush=True)
     results = {}
     for setting in sys.argv[1:] or SETTINGS:
-        total, terms, gains, windows, capacitance = estimate(env, setting)
-        print(f"{setting}: windows (ns) " + ", ".join(f"{k} {v * 1e9:.2f}" for k, v in windows.items())
-              + "; gains " + ", ".join(f"{k} {v:.3f}" for k, v in gains.items()))
-        print(f"{setting}: capacitance (pF) " + ", ".join(f"{k} {v[0] * 1e12:.3f}/{v[1] * 1e12:.3f}" for k, v in capacitance.items()))
-        print(f"{setting}: terms (uV rms at the signal pair) " + ", ".join(f"{k} {v * 1e6:.1f}" for k, v in terms.items()))
+        total, terms, details = estimate(env, setting)
+        mark = details["marks"]
+        print(f"{setting}: edges after clk_cmp (ns) "
+              + ", ".join(f"{name} {(mark[name] - mark['start']) * 1e9:.2f}" for name in mark if name != "start"))
+        print(f"{setting}: windows (ns) " + ", ".join(f"{k} {v * 1e9:.2f}" for k, v in details["windows"].items())
+              + f", effective x {details['effective']['x'] * 1e9:.2f}, d {details['effective']['d'] * 1e9:.2f}; gains "
+              + ", ".join(f"{k} {v:.3f}" for k, v in details["gains"].items()))
+        print(f"{setting}: capacitance (pF) " + ", ".join("/".join(f"{c * 1e12:.4f}" for c in v) + f" {k}"
+                                                        for k, v in details["capacitance"].items())
+              + f"; latch held G {details['conductance'] * 1e6:.1f} uS, regeneration {details['constant'] * 1e9:.3f} ns")
+        print(f"{setting}: terms (uV rms at the signal pair) " + ", ".join(f"{k} {v * 1e6:.1f}" for k, v in terms.items()),
+              flush=True)
         results[setting] = total
     for setting, total in results.items():
         print(f"{LABELS[setting]} = {total * 1e6:.2f}")

@@ -1,4 +1,4 @@
-"""Noise and offset measurements: stage windows, windowed noise, reset noise, weight fit"""
+"""Noise and offset measurements: stage edges, paired gains, windowed and regeneration noise, reset noise, weight fit"""
 
 import math
 
@@ -20,38 +20,109 @@ def test_first_crossing_interpolates_and_tells_directions_apart():
     assert noise.first_crossing(time, values, 2.0, 0.0) is None
 
 
-def staged_waves(x_start=1e-9, d_start=5e-9, e_start=8e-9, out_start=9e-9, dt=0.01e-9):
-    """Waveforms of one decision whose stages start at the given times."""
-    time = np.arange(0, 12e-9, dt)
+def decision_waves(d_start=7e-9, e_start=9e-9, out_start=10e-9, late_at=6e-9, dt=0.01e-9):
+    """One decision after clk_cmp rises at 1 ns: x from 2 ns, late at late_at, and d, e and out
+    after it. d is lifted 50 mV before late and e and out start above vdda, as coupling leaves them."""
+    time = np.arange(0, 14e-9, dt)
     ramp = lambda start, rate: np.clip((time - start) * rate, 0, None)
-    waves = {"x_p": ramp(x_start, 5e7), "x_n": ramp(x_start, 5e7) * 1.001,
-             "d_p": ramp(d_start, 2e8), "d_n": ramp(d_start, 2e8) * 0.999,
-             "e_p": VDD - ramp(e_start, 4e8), "e_n": VDD - ramp(e_start, 3.9e8),
-             "out_p": VDD - ramp(out_start, 1e9), "out_n": np.full_like(time, VDD)}
+    lift = np.where(time > 3e-9, 0.05, 0.0)
+    waves = {"x_p": ramp(2e-9, 5e7), "x_n": ramp(2e-9, 5e7) * 1.001,
+             "d_p": lift + ramp(d_start, 2e8), "d_n": lift + ramp(d_start, 2e8) * 0.999,
+             "e_p": VDD + 0.02 - ramp(e_start, 4e8), "e_n": VDD + 0.02 - ramp(e_start, 3.9e8),
+             "out_p": VDD + 0.2 - ramp(out_start, 1e9), "out_n": np.full_like(time, VDD + 0.2),
+             "late": np.where(time > late_at, VDD, 0.0)}
     return time, waves
 
 
-def test_stage_windows_find_each_start():
-    time, waves = staged_waves()
-    marks = noise.stage_windows(time, waves, VDD, 0.0)
-    threshold = noise.START * VDD
-    assert marks["x"] == pytest.approx(1e-9 + threshold / 5e7 / 1.0005, rel=1e-3)
-    assert marks["d"] == pytest.approx(5e-9 + threshold / 2e8 / 0.9995, rel=1e-3)
-    assert marks["e"] == pytest.approx(8e-9 + threshold / 3.95e8, rel=1e-3)
-    assert marks["out"] == pytest.approx(9e-9 + 0.05 * VDD / 1e9, rel=1e-3)
+def test_stage_marks_take_each_stage_from_its_edge():
+    time, waves = decision_waves()
+    marks = noise.stage_marks(time, waves, VDD, 1e-9)
+    step = noise.START * VDD
+    assert marks["start"] == 1e-9
+    assert marks["late"] == pytest.approx(6e-9, abs=0.01e-9)
+    assert marks["x"] == pytest.approx(2e-9 + step / 5e7 / 1.0005, rel=1e-3)
+    # d's lift before late does not count, so d starts from its own ramp
+    assert marks["d"] == pytest.approx(7e-9 + step / 2e8 / 0.9995, rel=1e-3)
+    assert marks["e"] == pytest.approx(9e-9 + step / 3.95e8, rel=1e-3)
+    assert marks["handover"] == pytest.approx(10e-9 + 2 * noise.HANDOVER * VDD / 1e9, rel=1e-3)
 
 
-def test_stage_windows_take_a_second_stage_that_runs_from_the_start():
-    time, waves = staged_waves(x_start=2e-9, d_start=0.5e-9)
-    marks = noise.stage_windows(time, waves, VDD, 0.0)
-    assert marks["d"] == marks["x"]
+def test_stage_marks_start_e_no_earlier_than_d():
+    # e falling before d moves, then after it
+    time, waves = decision_waves(d_start=8e-9, e_start=7e-9)
+    marks = noise.stage_marks(time, waves, VDD, 1e-9)
+    assert marks["e"] == marks["d"]
+    time, waves = decision_waves(d_start=7e-9, e_start=8e-9)
+    marks = noise.stage_marks(time, waves, VDD, 1e-9)
+    assert marks["e"] > marks["d"]
 
 
-def test_stage_windows_fail_without_a_decision():
-    time, waves = staged_waves()
-    waves["out_p"] = np.full_like(time, VDD)
+def test_stage_marks_fail_without_late_or_decision_or_in_wrong_order():
+    time, waves = decision_waves()
+    waves["late"] = np.zeros_like(time)
     with pytest.raises(spice.SimulationFailed):
-        noise.stage_windows(time, waves, VDD, 0.0)
+        noise.stage_marks(time, waves, VDD, 1e-9)
+    time, waves = decision_waves()
+    waves["out_p"] = np.full_like(time, VDD + 0.2)
+    with pytest.raises(spice.SimulationFailed):
+        noise.stage_marks(time, waves, VDD, 1e-9)
+    # The latch takes over before late
+    time, waves = decision_waves(late_at=11e-9, d_start=11.5e-9, e_start=12e-9, out_start=12.5e-9)
+    waves["out_p"] = VDD + 0.2 - np.clip((time - 4e-9) * 1e9, 0, None)
+    with pytest.raises(spice.SimulationFailed):
+        noise.stage_marks(time, waves, VDD, 1e-9)
+
+
+def test_agreed_marks_average_and_refuse_runs_apart():
+    first = {"start": 0.0, "x": 1e-9, "late": 5e-9, "d": 6e-9, "e": 8e-9, "handover": 10e-9}
+    second = dict(first, late=5.2e-9)
+    assert noise.agreed_marks(first, second)["late"] == pytest.approx(5.1e-9)
+    # 1 ns apart on a 10 ns decision, in both orders
+    far = dict(first, e=9e-9)
+    for pair in ((first, far), (far, first)):
+        with pytest.raises(spice.SimulationFailed):
+            noise.agreed_marks(*pair)
+
+
+def paired_runs(gain=2.5, vin=noise.VIN):
+    """Runs at +vin and -vin of a stage with gain on its difference and an imbalance of its own."""
+    time = np.linspace(0, 10e-9, 1001)
+    imbalance = 3e-3 * time / 10e-9
+    run = lambda sign: (time, {"d_p": 0.5 + imbalance + sign * gain * vin / 2, "d_n": np.full_like(time, 0.5 - sign * gain * vin / 2)})
+    return run(1), run(-1)
+
+
+def test_paired_gain_cancels_the_imbalance():
+    plus, minus = paired_runs()
+    assert noise.paired_gain(plus, minus, "d", 2e-9, 8e-9) == pytest.approx(2.5, rel=1e-9)
+    assert noise.paired_gain(plus, minus, "d", 5e-9, 5e-9) == pytest.approx(2.5, rel=1e-9)
+    # Swapped runs give the opposite sign
+    assert noise.paired_gain(minus, plus, "d", 2e-9, 8e-9) == pytest.approx(-2.5, rel=1e-9)
+    # The one-sided reading that it replaces is far off
+    time, waves = plus
+    one_sided = (np.interp(5e-9, time, waves["d_p"]) - np.interp(5e-9, time, waves["d_n"])) / noise.VIN
+    assert one_sided == pytest.approx(5.5, rel=1e-6)
+
+
+def test_paired_gain_averages_a_growing_difference():
+    time = np.linspace(0, 10e-9, 1001)
+    rate = 1e8
+    run = lambda sign: (time, {"x_p": sign * rate * time * noise.VIN, "x_n": np.zeros_like(time)})
+    # Gain rate t, averaged from 2 to 6 ns: 0.4
+    assert noise.paired_gain(run(1), run(-1), "x", 2e-9, 6e-9) == pytest.approx(0.4, rel=1e-6)
+
+
+def test_paired_gain_refuses_garbled_runs():
+    plus, minus = paired_runs()
+    with pytest.raises(ValueError):
+        noise.paired_gain(plus, minus, "d", 6e-9, 2e-9)
+    with pytest.raises(ValueError):
+        noise.paired_gain(plus, minus, "d", 2e-9, 12e-9)
+    broken = (plus[0], dict(plus[1], d_p=np.full_like(plus[0], np.nan)))
+    with pytest.raises(ValueError):
+        noise.paired_gain(broken, minus, "d", 2e-9, 8e-9)
+    with pytest.raises(KeyError):
+        noise.paired_gain(plus, minus, "e", 2e-9, 8e-9)
 
 
 def test_effective_window_weights_the_next_stage():
@@ -84,6 +155,33 @@ def test_windowed_rms_refuses_garbled_spectra():
         noise.windowed_rms(frequency, np.ones(99), 1e-9)
     with pytest.raises(ValueError):
         noise.windowed_rms(frequency, np.ones(100), 0.0)
+
+
+def test_regeneration_rms_of_white_current():
+    # White current n into C, amplified with tau = C / G: n sqrt(tau) / (2 C)
+    frequency = np.logspace(3, 13, 20001)
+    density = np.full_like(frequency, 1e-11)
+    capacitance, conductance = 10e-15, 100e-6
+    tau = capacitance / conductance
+    expected = 1e-11 * math.sqrt(tau) / (2 * capacitance)
+    assert noise.regeneration_rms(frequency, density, capacitance, conductance) == pytest.approx(expected, rel=0.01)
+    # Half the conductance, twice the time constant: sqrt(2) more
+    assert noise.regeneration_rms(frequency, density, capacitance, conductance / 2) == pytest.approx(
+        expected * math.sqrt(2), rel=0.01)
+
+
+def test_regeneration_rms_refuses_a_latch_that_does_not_regenerate():
+    frequency = np.logspace(3, 13, 100)
+    density = np.full(100, 1e-11)
+    for conductance in (0.0, -1e-4, math.nan):
+        with pytest.raises(ValueError):
+            noise.regeneration_rms(frequency, density, 10e-15, conductance)
+    with pytest.raises(ValueError):
+        noise.regeneration_rms(frequency, density, 0.0, 1e-4)
+    with pytest.raises(ValueError):
+        noise.regeneration_rms(frequency[::-1], density, 10e-15, 1e-4)
+    with pytest.raises(ValueError):
+        noise.regeneration_rms(frequency, np.full(100, -1.0), 10e-15, 1e-4)
 
 
 def test_reset_noise_is_kt_over_c():
