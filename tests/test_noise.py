@@ -125,6 +125,43 @@ def test_paired_gain_refuses_garbled_runs():
         noise.paired_gain(plus, minus, "e", 2e-9, 8e-9)
 
 
+def test_regeneration_reads_the_time_constant_and_extrapolates_the_gain():
+    time = np.linspace(0, 5e-9, 5001)
+    tau = 0.3e-9
+    # Growth from 2 at 1 ns, and its mirror image, since out falls on the positive side
+    for sign in (1, -1):
+        gain = sign * 2.0 * np.exp((time - 1e-9) / tau)
+        constant, start = noise.regeneration(time, gain, 1e-9)
+        assert constant == pytest.approx(tau, rel=1e-3)
+        assert start == pytest.approx(2.0, rel=1e-3)
+    # The latch still takes in its input for 0.2 ns: the extrapolated gain is larger than the one read
+    gain = np.where(time < 1.2e-9, 2.0 + 4.0 * np.clip(time - 1e-9, 0, None) / 0.2e-9, 6.0 * np.exp((time - 1.2e-9) / tau))
+    constant, start = noise.regeneration(time, gain, 1e-9)
+    assert constant == pytest.approx(tau, rel=1e-3)
+    assert start == pytest.approx(6.0 * math.exp(-0.2e-9 / tau), rel=1e-3)
+    assert start > 3.0
+
+
+def test_regeneration_fails_without_growth_or_with_garbled_input():
+    time = np.linspace(0, 5e-9, 501)
+    with pytest.raises(spice.SimulationFailed):
+        noise.regeneration(time, np.full_like(time, 2.0), 1e-9)
+    with pytest.raises(ValueError):
+        noise.regeneration(time, np.zeros_like(time), 1e-9)
+    with pytest.raises(ValueError):
+        noise.regeneration(time, np.exp(time / 1e-9)[:-1], 1e-9)
+    with pytest.raises(ValueError):
+        noise.regeneration(time[::-1], np.exp(time / 1e-9), 1e-9)
+
+
+def test_first_stage_window_grows_only_with_the_gain_after_late():
+    assert noise.first_stage_window(4e-9, 0.1, 0.15) == pytest.approx(6e-9)
+    assert noise.first_stage_window(4e-9, 0.15, 0.1) == pytest.approx(4e-9)
+    for bad in ((0.0, 0.1, 0.1), (4e-9, -0.1, 0.1), (4e-9, 0.1, math.nan)):
+        with pytest.raises(ValueError):
+            noise.first_stage_window(*bad)
+
+
 def test_effective_window_weights_the_next_stage():
     assert noise.effective_window(4e-9, 0.0) == pytest.approx(4e-9)
     assert noise.effective_window(0.0, 4e-9) == pytest.approx(3e-9)
