@@ -155,6 +155,16 @@ def paired_gain(plus, minus, pair, start, end, vin=VIN):
     return float(np.mean(paired_difference(plus, minus, pair, np.linspace(start, end, 201), vin)))
 
 
+def gain_window(plus, minus, pair, middle, end, step=0.25e-9):
+    """Gain at end over its rate at middle: the window over which a stage held at middle would
+    integrate as much as the transient did."""
+    early, late, final = paired_difference(plus, minus, pair, [middle - step, middle + step, end])
+    rate = (late - early) / (2 * step)
+    if not (rate * final > 0):
+        raise ValueError(f"the gain to {pair} does not grow towards its final value at the middle")
+    return float(final / rate)
+
+
 def regeneration(time, gain, handover, growth=GROWTH):
     """Time constant of the regeneration and the gain at hand-over that its growth extrapolates to.
 
@@ -387,6 +397,8 @@ def estimate(env, setting):
 
     # Windows from the edges
     windows = {"x": mark["late"] - mark["x"], "d": mark["e"] - mark["d"], "e": mark["handover"] - mark["e"]}
+    # Cross-check of the x window from the growth of its gain
+    check = gain_window(plus, minus, "x", (mark["x"] + mark["late"]) / 2, mark["late"])
     effective = {"x": first_stage_window(windows["x"], gains["x_late"], gains["x"]),
                  "d": effective_window(windows["d"], windows["e"]), "e": windows["e"]}
 
@@ -421,7 +433,7 @@ def estimate(env, setting):
     capacitance["out"] = [capacitance_out]
     total = math.sqrt(sum(value ** 2 for value in terms.values()))
     details = {"windows": windows, "effective": effective, "gains": gains, "capacitance": capacitance,
-               "conductance": conductance, "constant": constant, "marks": mark}
+               "conductance": conductance, "constant": constant, "marks": mark, "check": check}
     return total, terms, details
 
 
@@ -438,7 +450,8 @@ def main():
         print(f"{setting}: edges after clk_cmp (ns) "
               + ", ".join(f"{name} {(mark[name] - mark['start']) * 1e9:.2f}" for name in mark if name != "start"))
         print(f"{setting}: windows (ns) " + ", ".join(f"{k} {v * 1e9:.2f}" for k, v in details["windows"].items())
-              + f", effective x {details['effective']['x'] * 1e9:.2f}, d {details['effective']['d'] * 1e9:.2f}; gains "
+              + f", effective x {details['effective']['x'] * 1e9:.2f}, d {details['effective']['d'] * 1e9:.2f}"
+              + f", x from its gain's rate {details['check'] * 1e9:.2f}; gains "
               + ", ".join(f"{k} {v:.3f}" for k, v in details["gains"].items()))
         print(f"{setting}: capacitance (pF) " + ", ".join("/".join(f"{c * 1e12:.4f}" for c in v) + f" {k}"
                                                         for k, v in details["capacitance"].items())

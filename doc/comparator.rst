@@ -52,16 +52,50 @@ low.
 Noise estimate
 --------------
 
-The noise bench (``benches/noise.py``) gives a .noise estimate of each stage held at the middle
-of its integration, input-referred to that stage's input and integrated with the sinc window of
-the stage's integration time, and the reset kT/C of each integrating node from its capacitance.
-Each term is referred to the signal pair through the gain measured in a transient at the moment
-the next stage is half done. The latch's regeneration after its input stage is not counted.
-On the schematic the latch is referred through a gain above 13 in every setting; on the drawn
-core at ff_hot the gain to d falls to 0.04 in the fast setting, so that claim does not hold
-there (see the design notes, "The first stage loses its difference after the timer at
-ff_hot"). The bench's windows and its e gain are known to be wrong in ways listed in
-signoff/pending (noise_bench_method).
+The noise bench (``benches/noise.py``) gives a .noise estimate of the comparator referred to the
+signal pair, in each of the three settings. It runs the measured decision twice, at +0.5 mV and
+at -0.5 mV, and reads every window and gain from these two transients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Term
+     - Window or hold point
+     - Referred through
+   * - first stage (x)
+     - from x's rise after clk_cmp to late, the timer's end of integration
+     - the .noise input (the signal pair)
+   * - second stage (d)
+     - from d's rise after late to the hand-over, weighted as the latch's input pair reads it
+     - x's gain over the second stage's window
+   * - latch input pair (e)
+     - from e's fall after late to the hand-over
+     - d's gain over e's window
+   * - regeneration
+     - from the hand-over on, with the regeneration's time constant
+     - out's gain at the hand-over, extrapolated back along the regeneration
+   * - reset of x, d and e
+     - kT/C of each node's capacitance in reset
+     - the gain of that node, as for the stage it feeds
+
+A stage's own start is where its node's common mode has moved by 1 % of vdda from its level at
+the controlling edge, so that a lift through coupling before late does not count. The latch
+takes over (the hand-over) when the common mode of out has fallen by 5 % of vdda from its level
+at late, near the peak of e's gain. Each gain is the difference at +0.5 mV less that at -0.5 mV,
+over 1 mV, so that the latch's own imbalance cancels.
+
+x is frozen by the timer in the low-noise setting, and its window ends at late. In the fast
+setting the common sources go on feeding x after late, and x's gain grows from 0.129 at late to
+0.192 over the second stage's window (tt, 1.62 V, 125 C). The x window is then lengthened in
+proportion to that growth, which assumes that the charge after late brings as much noise for
+each unit of signal as the tail current does in the middle of the window.
+
+The regeneration term holds d, e and out at the hand-over and takes the differential noise
+current into out. The held latch regenerates with a time constant of about 0.9 ns, while the
+transients show 0.3 to 0.4 ns, because in the held latch e can't follow out. The bench therefore
+takes the time constant from the transients, where out's difference grows from 4 to 16 times
+its value at the hand-over. The same fit extrapolates out's gain back to the hand-over.
 
 Figures
 -------

@@ -125,6 +125,22 @@ def test_paired_gain_refuses_garbled_runs():
         noise.paired_gain(plus, minus, "e", 2e-9, 8e-9)
 
 
+def test_gain_window_of_a_stage_that_starts_late():
+    # Gain rising from 3 ns at 0.1 per ns, read at 8 ns: a 5 ns window, whatever the sign
+    time = np.linspace(0, 10e-9, 1001)
+    gain = 1e8 * np.clip(time - 3e-9, 0, None)
+    for sign in (1, -1):
+        run = lambda polarity: (time, {"x_p": polarity * sign * gain * noise.VIN, "x_n": np.zeros_like(time)})
+        assert noise.gain_window(run(1), run(-1), "x", 5.5e-9, 8e-9) == pytest.approx(5e-9, rel=1e-6)
+    # A middle before the stage starts, or no growth, fails
+    run = lambda polarity: (time, {"x_p": polarity * gain * noise.VIN, "x_n": np.zeros_like(time)})
+    with pytest.raises(ValueError):
+        noise.gain_window(run(1), run(-1), "x", 1e-9, 8e-9)
+    flat = lambda polarity: (time, {"x_p": np.full_like(time, polarity * 1e-4), "x_n": np.zeros_like(time)})
+    with pytest.raises(ValueError):
+        noise.gain_window(flat(1), flat(-1), "x", 5e-9, 8e-9)
+
+
 def test_regeneration_reads_the_time_constant_and_extrapolates_the_gain():
     time = np.linspace(0, 5e-9, 5001)
     tau = 0.3e-9
