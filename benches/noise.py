@@ -200,7 +200,7 @@ def first_stage_window(window, at_late, after):
     """Window of x, lengthened by the growth of its gain after late where x still integrates.
 
     The timer freezes x, but the common sources can go on feeding it. The noise of that charge
-    scales with its signal, so the window grows in proportion to the gain.
+    is taken to scale with its signal, so the window grows in proportion to the gain.
     """
     if not (window > 0 and at_late > 0 and after > 0 and all(map(math.isfinite, (window, at_late, after)))):
         raise ValueError(f"needs a positive window and gains, not {window}, {at_late}, {after}")
@@ -416,7 +416,7 @@ def estimate(env, setting):
 
     # Regeneration, with the time constant of the runs and referred through out at hand-over.
     # The held latch regenerates more slowly than the runs, since its e nodes can't follow out.
-    grid = plus[0][(plus[0] >= mark["handover"]) & (plus[0] <= mark["handover"] + 2 * CYCLE / 5)]
+    grid = plus[0][(plus[0] >= mark["handover"] - 1e-9) & (plus[0] <= mark["handover"] + 10e-9)]
     constant, gains["out"] = regeneration(grid, paired_difference(plus, minus, "out", grid), mark["handover"])
     if paired_gain(plus, minus, "out", mark["handover"], mark["handover"]) >= 0:
         raise spice.SimulationFailed("out_p does not fall first for a positive input")

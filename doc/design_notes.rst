@@ -112,6 +112,58 @@ The offset deck reported its search limits as offsets
    previous result at all. The search now runs between -80 and +80 mV in 12 steps, fails when
    its bracket ends at either limit, and the first decision is taken on +-100 mV.
 
+The noise bench read its windows from coupled lifts and its gains from one input
+   The bench started each stage where its node's common mode had moved by 1 % of vdda. In the
+   fast and test settings that took d's lift through the second stage's gate overlap, before
+   late, for d's start. It also lengthened x's window by half the next stage's, read every gain
+   from a +0.5 mV run alone and referred e's reset noise through e read during regeneration,
+   where its difference has the same sign for either input. Each stage now counts from its own
+   rise after its controlling edge (clk_cmp for x, late for d and e) to late for x and to the
+   hand-over for d and e, where out's common mode has fallen by 5 % of vdda. Every gain is read
+   from a +0.5 mV and a -0.5 mV run, and the latch's regeneration is a term of its own. x's
+   window is lengthened only where its gain still grows after late, which it does in the fast
+   setting (0.129 at late, 0.192 over the second stage's window at tt). The windows from x's
+   rise (13.05, 4.43 and 3.52 ns in the low-noise, fast and test settings at tt) agree with
+   those that x's gain gives, its value at late over its rate at the middle (13.96, 3.96 and
+   4.02 ns), within 13 %. Counted from clk_cmp they would be 14.81, 7.11 and 7.10 ns, but x's
+   gain is still under 5 % of its value at late 2 ns after clk_cmp in the low-noise setting and
+   3 ns after it in the fast and test settings.
+   The corrected figures are higher in every setting:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 18 18 18 18
+
+      * - Setting (uV rms)
+        - tt, before
+        - tt, after
+        - ff, before
+        - ff, after
+      * - low-noise (noise_uv)
+        - 388.6
+        - 415.2
+        - 431.0
+        - 466.6
+      * - fast (noise_fast_uv)
+        - 1011.3
+        - 1593.0
+        - 950.4
+        - 1589.4
+      * - test (noise_test_uv)
+        - 170.1
+        - 250.5
+        - 174.8
+        - 266.9
+
+   These are .noise estimates on the extracted core at 1.62 V and 125 C (noise bench,
+   ``signoff sim`` at tt and ff_hot, commit 87ae8f6 before and commit b48f55f after). In the
+   low-noise setting at tt the terms move from 234.2, 260.5, 95.8, 122.0, 63.6 and 12.6 uV
+   (first stage, second stage, latch input pair, reset of x, d and e) to 270.8, 260.7, 105.1,
+   117.7, 61.4 and 16.4 uV, and the regeneration adds 46.0 uV, 1.2 % in power. The shorter x
+   window raises the first stage's term. The fast figure rises most, because x's gain over the
+   second stage is 0.192 and not 0.316 (the one-sided reading counted the first stage's
+   imbalance after late as signal) and d's window from its own rise is 1.88 ns, not 7.58 ns.
+
 Sampler and array
 -----------------
 
