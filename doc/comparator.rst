@@ -87,18 +87,18 @@ over 1 mV, so that each stage's own imbalance cancels. Each stage's .noise deck 
 middle of its window, at the mean of the two runs' levels.
 
 x's window is lengthened in proportion to any growth of its gain after late. In the low-noise
-setting the timer freezes x, and in the test setting x's gain grows by 1 % after late. In the
-fast setting the common sources go on feeding x, and its gain grows from 0.129 at late to 0.192
-over the second stage's window (tt, 1.62 V, 125 C). The lengthening assumes that the charge
-after late brings as much noise for each unit of signal as the tail current does in the middle
-of the window.
+setting the timer freezes x, and in the test setting x's gain grows by about 1 % after late at
+tt. In the fast setting the common sources go on feeding x, and its gain grows from 0.129 at
+late to 0.192 over the second stage's window (tt, 1.62 V, 125 C). The lengthening assumes that
+the charge after late brings as much noise for each unit of signal as the tail current does in
+the middle of the window.
 
 The regeneration term holds d, e and out at the hand-over and takes the differential noise
 current into out. The held latch regenerates with a time constant of 0.6 to 1.3 ns, while the
-transients show 0.3 to 0.4 ns, because in the held latch e can't follow out. The bench therefore
+transients show about 0.3 ns, because in the held latch e can't follow out. The bench therefore
 takes the time constant from the transients, where out's difference grows from 4 to 16 times
 its value at the hand-over. The same fit extrapolates out's gain back to the hand-over. The
-regeneration adds 1.2 % (tt) and 1.6 % (ff) in power to the low-noise figure.
+regeneration adds 1.3 % (tt) and 1.8 % (ff) in power to the low-noise figure.
 
 .. list-table::
    :header-rows: 1
@@ -109,16 +109,16 @@ regeneration adds 1.2 % (tt) and 1.6 % (ff) in power to the low-noise figure.
      - fast
      - test
    * - tt
-     - 415.2
-     - 1593.0
+     - 415.4
+     - 1593.5
      - 250.5
    * - ff
-     - 466.6
-     - 1589.4
-     - 266.9
+     - 467.1
+     - 1589.8
+     - 267.0
 
 These come from the noise bench (``signoff sim`` at tt and ff_hot with vdd 1.62 V and 125 C,
-commit b48f55f). The low-noise figure misses the comparator_noise row at both.
+commit 41f1afd). The low-noise figure misses the comparator_noise row at both.
 Each setting's terms are printed in the bench's log.
 
 Figures

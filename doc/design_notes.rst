@@ -141,25 +141,25 @@ The noise bench read its windows from coupled lifts and its gains from one input
         - ff, after
       * - low-noise (noise_uv)
         - 388.6
-        - 415.2
+        - 415.4
         - 431.0
-        - 466.6
+        - 467.1
       * - fast (noise_fast_uv)
         - 1011.3
-        - 1593.0
+        - 1593.5
         - 950.4
-        - 1589.4
+        - 1589.8
       * - test (noise_test_uv)
         - 170.1
         - 250.5
         - 174.8
-        - 266.9
+        - 267.0
 
    These are .noise estimates on the extracted core at 1.62 V and 125 C (noise bench,
-   ``signoff sim`` at tt and ff_hot, commit 87ae8f6 before and commit b48f55f after). In the
+   ``signoff sim`` at tt and ff_hot, commit 87ae8f6 before and commit 41f1afd after). In the
    low-noise setting at tt the terms move from 234.2, 260.5, 95.8, 122.0, 63.6 and 12.6 uV
    (first stage, second stage, latch input pair, reset of x, d and e) to 270.8, 260.7, 105.1,
-   117.7, 61.4 and 16.4 uV, and the regeneration adds 46.0 uV, 1.2 % in power. The shorter x
+   117.7, 61.4 and 16.4 uV, and the regeneration adds 47.7 uV, 1.3 % in power. The shorter x
    window raises the first stage's term. The fast figure rises most, because x's gain over the
    second stage is 0.192 and not 0.316 (the one-sided reading counted the first stage's
    imbalance after late as signal) and d's window from its own rise is 1.88 ns, not 7.58 ns.
