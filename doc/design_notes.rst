@@ -685,19 +685,3 @@ The extracted core decides in 31.5 ns at tt, 1.62 V, 125 C
    The core_decision deck at tt with vdd 1.62 V and 125 C gives 31.5 ns against 25 ns
    (signoff sim, commit 374e4da, extracted). Sign-off runs that deck at its three corners only,
    while the comparator_noise row is taken at this supply and temperature.
-
-The noise bench misreads its windows and the latch's gain
-   The bench marks the second stage's start where d's common mode has risen by 1 % of vdda. In
-   the fast and test settings d is lifted that far through the second stage's gate overlap
-   before late rises, so the bench took x windows of 2.14 and 2.57 ns (tt, 1.62 V, 125 C,
-   extracted), where a copy of the core_decision deck shows 6.6 ns from x's start to late. It
-   also lengthens the x window by half the next stage's, as if x went on integrating, although
-   the timer freezes it. That lowers the x term by a factor of 1.12 in the low-noise setting at
-   that corner and about 1.2 in the fast one. Its gains come from a single +0.5 mV input. Run
-   again at -0.5 mV with the bench's own transient (low-noise setting, extracted), x moves
-   0.158 and 0.169 mV and d 1.158 and 1.275 mV at tt, 1.62 V, 125 C, so the one-sided gains
-   read 3 to 5 % low there. The e difference at regeneration is -7.84 mV for +0.5 mV and
-   -9.86 mV for -0.5 mV, and -4.88 and -7.29 mV at ff, 1.62 V, 125 C. It has the same sign for
-   both inputs, so it measures the latch's own imbalance, and the e gain of 15.7 that refers
-   the reset noise of e is not a gain. Gains should be taken from a positive and a negative
-   input, the windows from late, and e read before it regenerates.

@@ -140,8 +140,10 @@ for any of them. Figures name their run; all come from schematics.
      - The .noise estimate holds the integrating stage only; the latch stages after it add noise
        referred to the signal pair with a gain of about 0.2 to 0.3, so the estimate reads low.
      - medium
-     - None yet. Listed in signoff/pending. The figures are labelled estimates.
-     - ``noise`` bench (integrating stage only).
+     - Superseded by F1 and F8: the estimate now holds the second stage, the latch's input
+       pair, its regeneration and the reset kT/C of each node. The figures are labelled
+       .noise estimates.
+     - ``noise`` bench.
    * - A5
      - At ss, 1.62 V and 125 C, a corner combination that sign-off does not run, the low-noise
        decision took 27.8 ns against the 25 ns limit (block simulation of core).
@@ -210,11 +212,12 @@ about 33 CPU minutes). Unless stated otherwise, figures come from the sign-off r
      - high
      - A second dynamic gain stage (a pfet pair on x charging d) stands between x and the
        latch, and the noise bench refers the .noise of x, d and e and the reset kT/C of each
-       node through gains measured in a transient. The row is still missed: 388.6, 368.4 and
-       431.0 uV at tt, ss and ff (1.62 V, 125 C), after three recorded attempts (288 uV with
-       the first stage only, 462 uV with the first single path, 402 to 408 uV on the
-       schematic with the second stage). The bench's windows and its e gain are not right yet
-       (V6).
+       node through gains measured in a transient. The row is still missed after three
+       recorded attempts (288 uV with the first stage only, 462 uV with the first single path,
+       402 to 408 uV on the schematic with the second stage). With the bench's method
+       corrected (V6) it reads 415.4 and 467.1 uV at tt and ff (1.62 V, 125 C, signoff sim of
+       the noise bench at commit 41f1afd, extracted core), against 388.6 and 431.0 uV with
+       the earlier method.
      - Row comparator_noise; ``noise`` bench; listed in signoff/pending.
    * - F2
      - Two paths: decisions 1 to 8 and decision 9 had their own fingers and latches, whose
@@ -278,10 +281,12 @@ about 33 CPU minutes). Unless stated otherwise, figures come from the sign-off r
    * - F8
      - The .noise estimate left out the latch stages.
      - medium
-     - The bench now adds d's and e's .noise and the reset kT/C of x, d and e, each referred
-       through the gain measured at its hand-over, in every setting. The regeneration of the
-       latch is still left out, and V6 found its e gain wrong.
-     - ``noise`` bench; listed in signoff/pending (noise_bench_method).
+     - The bench adds d's and e's .noise, the latch's regeneration (from a held-latch .noise
+       deck, with the time constant and out's gain fitted from the transient) and the reset
+       kT/C of x, d and e, each referred through the gain measured at its hand-over, in every
+       setting. The regeneration adds 1.3 % (tt) and 1.8 % (ff) in power to the low-noise
+       figure (1.62 V, 125 C, commit 41f1afd).
+     - ``noise`` bench; tests/test_noise.py.
    * - F9
      - The fast setting's weights (1.96, 7.70 at ff_hot) differed from the low-noise ones
        (2.79, 11.0).
@@ -387,8 +392,15 @@ about 33 CPU minutes). Unless stated otherwise, figures come from the sign-off r
        gains from +0.5 mV only (3 to 5 % low) and takes an e "gain" that is the latch's own
        imbalance.
      - medium
-     - None yet: gains from both signs, windows from late, e before regeneration.
-     - Listed in signoff/pending (noise_bench_method).
+     - Each setting now runs +0.5 and -0.5 mV and takes every gain from the difference; the
+       x window ends at late and starts where x has risen by 1 % of vdda (the window that
+       x's gain growth implies agrees within 13 %); x is lengthened only by its measured gain
+       growth after late (fast setting: 0.129 to 0.192); d and e end at the hand-over (out's
+       common mode 5 % down) and e is read there. All three settings' figures rose: low-noise
+       415.4 and 467.1 uV, fast 1593.5 and 1589.8 uV, test 250.5 and 267.0 uV at tt and ff,
+       1.62 V, 125 C (commit 41f1afd, extracted).
+     - ``noise`` bench; tests/test_noise.py (stage edges, paired gains, regeneration fit, x
+       window, garbled inputs).
    * - V7
      - e reaches 2.04 V and cmp_n 2.03 V at ff_hot, and d -0.05 V (extracted).
      - medium
