@@ -6,6 +6,7 @@ model on the same samples from the same state, and prints code_error_lsb and pow
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -75,7 +76,14 @@ def converter_deck(env, amplitude, stop):
 def main():
     env = spice.environment()
     print(f"convert bench at {env['corner'] or 'an unnamed corner'}", flush=True)
-    model, constant, gains = characterise.parameters(env)
+    amplitude = sine()
+    stop = converter.RESET_RELEASE + 4 * converter.CYCLE + (FRAMES + 1) * converter.FRAME
+
+    # Characterise while the converter runs: neither run reads the other
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        characterised = pool.submit(characterise.parameters, env)
+        text = spice.run(converter_deck(env, amplitude, stop), env["folder"], "converter", minutes=50)
+        model, constant, gains = characterised.result()
     alpha = model.steps[0] / (1.2 * array.IDEAL_WEIGHTS[0] / array.IDEAL_TOTAL)
     low, high, imag = statefit.zeros(model.matrix)
     print(f"alpha = {alpha:.6f}")
@@ -86,9 +94,6 @@ def main():
     print(f"sample_gain = {model.sample_gain:.6f}")
     print(f"span_v = {loop.span(model.steps, model.sample_gain):.5f}", flush=True)
 
-    amplitude = sine()
-    stop = converter.RESET_RELEASE + 4 * converter.CYCLE + (FRAMES + 1) * converter.FRAME
-    text = spice.run(converter_deck(env, amplitude, stop), env["folder"], "converter", minutes=50)
     values = spice.measures(text)
     converter.check_frame_start(values)
     codes, instants = converter.codes(values, FRAMES, env["vdd"])

@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from typing import NamedTuple
 
 import numpy as np
@@ -369,10 +370,13 @@ class Search:
 def main():
     env = spice.environment()
     print(f"testmode bench at {env['corner']}", flush=True)
-    sigma_uv = noise.estimate(env, "test")[0] * 1e6
 
+    # Estimate the noise while the search runs: neither reads the other
     search = Search(env)
-    brackets, plate, _ = search.find()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        estimated = pool.submit(noise.estimate, env, "test")
+        brackets, plate, _ = search.find()
+        sigma_uv = estimated.result()[0] * 1e6
     first, last = brackets[FIRST], brackets[LAST]
     found = [frame for frame, _ in search.levels]
     noiseless, noisy = worst_distance(found, first, last, sigma_uv * 1e-6)
