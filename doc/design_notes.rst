@@ -112,6 +112,41 @@ The offset deck reported its search limits as offsets
    previous result at all. The search now runs between -80 and +80 mV in 12 steps, fails when
    its bracket ends at either limit, and the first decision is taken on +-100 mV.
 
+The offset deck took 12 to 14 CPU minutes a run
+   Each of its 13 runs (three corners and ten samples) made 48 transients of 300 ns at a 0.05 ns
+   step limit on the default solver. The search is now the command bench benches/offset.py. It
+   keeps one ngspice in pipe mode, so that the circuit and its mismatch stay loaded between
+   transients, and runs on KLU with a 0.1 ns limit. The first trip point is bisected over +-80 mV
+   as before. Each later one starts from a nearby trip point (the fast one after a 1 for the
+   low-noise setting) with cuts 8 cells either side, which widen fourfold until one decision
+   lies on each side; the bisection then ends in the cell where the decisions change, which is
+   the cell that the whole search finds. At tt the four trip points (0.64453 and 0.44922 mV fast,
+   0.52734 and 0.41016 mV low-noise, after a 1 and after a 0) equal those of the old deck in the
+   CI run of commit f4b7442. They took 30 transients and 3.6 CPU minutes (``signoff sim`` of
+   offset at tt, commit 019eaad, extracted core). On seeded sample 1 at tt the bench gave the
+   old deck's figures exactly (offsets -12.363 and -4.375 mV, memories 1.797 and 0.117 mV) from
+   41 transients in 4.2 CPU minutes, run by hand with signoff's netlist and start-up file (see
+   the next note). With a 0.2 ns limit both fast trip points moved up by one cell (39 uV) at tt,
+   so that limit was not kept.
+
+A mismatch sample run by hand drew another sample
+   The offset bench started by hand with signoff's header and netlist for sample 1 gave an
+   operating point of the drawn core with cs1 at 0.6359 V, against 0.6380 V in the sign-off
+   run, so it simulated another sample. signoff starts ngspice with a start-up file of its own
+   (build/signoff/NAME/spice/.spiceinit, which sets ngbehavior=hsa among others), and with
+   SPICE_USERINIT_DIR pointed at that folder the draw matched. You must do the same for any
+   run by hand that is to repeat a sample.
+
+The convert and testmode benches ran independent simulations one after another
+   The convert bench characterised the corner (array steps and frames, about 9.5 CPU minutes
+   at tt) before it started the converter (about 25), and the testmode bench ran the
+   test-setting noise estimate (about 1.5) before its first pass. Neither result is read by the
+   other run, so each bench now starts the shorter work in a second thread, and two ngspice
+   processes run at once. The CPU time is unchanged and the wall time falls by the shorter
+   work. Replayed on the saved outputs of the CI run of commit f4b7442 at tt, both benches
+   printed the same figures as that run (code_error_lsb 1.2500, power_uw 34.5116, inl_lsb
+   0.6315).
+
 Sampler and array
 -----------------
 
