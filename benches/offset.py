@@ -6,7 +6,7 @@ import sys
 import threading
 from pathlib import Path
 
-from . import spice
+from . import spice, stimulus
 
 # Trip-point grid: the old deck's 12 bisection steps over +-80 mV
 RANGE = 80e-3
@@ -27,6 +27,11 @@ WIDEN = 4
 STOP = "300n"
 READ_FROM = "290n"
 MAX_STEP = "0.1n"
+
+# The 0.1 ns limit alone moved a low-noise trip point by one cell at ss_cold, where a decision
+# near balance takes 27 ns. Short steps through the whole evaluation of the decision under test
+# (clk_cmp high from 187.5 to 250 ns) give the decisions of a 0.05 ns limit again.
+EVALUATION = (186.5e-9, 63e-9)
 MINUTES = 25
 
 
@@ -143,7 +148,7 @@ xcore top_p top_n int1_p int1_n int2_p int2_n clk_cmp low_noise residue_off phi1
 + cmp_p cmp_n vcm vdda 0 core
 cload_p cmp_p 0 5f
 cload_n cmp_n 0 5f
-{spice.TRANSIENT_OPTIONS}.end
+{stimulus.decision_grid([EVALUATION])}{spice.TRANSIENT_OPTIONS}.end
 """
 
 
