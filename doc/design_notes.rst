@@ -116,18 +116,77 @@ The offset deck took 12 to 14 CPU minutes a run
    Each of its 13 runs (three corners and ten samples) made 48 transients of 300 ns at a 0.05 ns
    step limit on the default solver. The search is now the command bench benches/offset.py. It
    keeps one ngspice in pipe mode, so that the circuit and its mismatch stay loaded between
-   transients, and runs on KLU with a 0.1 ns limit. The first trip point is bisected over +-80 mV
-   as before. Each later one starts from a nearby trip point (the fast one after a 1 for the
-   low-noise setting) with cuts 8 cells either side, which widen fourfold until one decision
-   lies on each side; the bisection then ends in the cell where the decisions change, which is
-   the cell that the whole search finds. At tt the four trip points (0.64453 and 0.44922 mV fast,
-   0.52734 and 0.41016 mV low-noise, after a 1 and after a 0) equal those of the old deck in the
-   CI run of commit f4b7442. They took 30 transients and 3.6 CPU minutes (``signoff sim`` of
-   offset at tt, commit 019eaad, extracted core). On seeded sample 1 at tt the bench gave the
-   old deck's figures exactly (offsets -12.363 and -4.375 mV, memories 1.797 and 0.117 mV) from
-   41 transients in 4.2 CPU minutes, run by hand with signoff's netlist and start-up file (see
-   the next note). With a 0.2 ns limit both fast trip points moved up by one cell (39 uV) at tt,
-   so that limit was not kept.
+   transients, and runs on KLU. The first trip point is bisected over +-80 mV as before. Each
+   later one starts from a nearby trip point (the fast one after a 1 for the low-noise setting)
+   with cuts 8 cells either side, which widen fourfold until one decision lies on each side. The
+   bisection then ends in the cell where the decisions change, which is the cell that the whole
+   search finds.
+
+   A 0.1 ns step limit alone gave the old deck's four trip points at tt but moved the low-noise
+   trip point after a 1 up by one cell (39 uV) at ss_cold. There a decision near balance took
+   27 ns, and a single run at 0.39 mV decided high with limits of 0.05 and 0.025 ns and low with
+   0.1 ns. The bench therefore keeps the 0.1 ns limit and adds breakpoints every 0.1 ns (10 ps
+   steps) through the whole evaluation of the decision under test. A 0.2 ns limit alone moved
+   both fast trip points at tt by one cell and was not tried further.
+
+   The old figures below come from the CI run of commit f4b7442 and the old CPU minutes from
+   the sign-off run of commit 4a25acd (same deck); the new ones from ``signoff sim`` of offset
+   at commit 8325b34, extracted core, on a machine shared with other runs. Sample 1 was run by
+   hand with signoff's netlist and start-up file (see the next note). The old deck printed
+   every digit of its grid values and the bench prints five decimals of the same values.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - offset_fast_mv
+        - offset_low_noise_mv
+        - memory_fast_mv
+        - memory_low_noise_mv
+        - Transients
+        - CPU minutes
+      * - tt, old
+        - 0.546875
+        - 0.46875
+        - 0.1953125
+        - 0.1171875
+        - 48
+        - 12.5
+      * - tt, new
+        - 0.54687
+        - 0.46875
+        - 0.19531
+        - 0.11719
+        - 30
+        - 5.0
+      * - ss_cold, old
+        - 0.60546875
+        - 0.21484375
+        - 2.34375
+        - 0.3125
+        - 48
+        - 13.7
+      * - ss_cold, new
+        - 0.60547
+        - 0.21484
+        - 2.34375
+        - 0.31250
+        - 40
+        - 6.8
+      * - sample 1 at tt, old
+        - -12.36328125
+        - -4.375
+        - 1.796875
+        - 0.1171875
+        - 48
+        - 11.9 to 13.4 (any sample)
+      * - sample 1 at tt, new
+        - -12.36328
+        - -4.37500
+        - 1.79687
+        - 0.11719
+        - 41
+        - 6.6
 
 A mismatch sample run by hand drew another sample
    The offset bench started by hand with signoff's header and netlist for sample 1 gave an
