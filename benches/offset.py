@@ -28,9 +28,10 @@ STOP = "300n"
 READ_FROM = "290n"
 MAX_STEP = "0.1n"
 
-# The 0.1 ns limit alone moved a low-noise trip point by one cell at ss_cold, where a decision
-# near balance takes 27 ns. Short steps through the whole evaluation of the decision under test
-# (clk_cmp high from 187.5 to 250 ns) give the decisions of a 0.05 ns limit again.
+# The 0.1 ns limit alone moved a trip point by a cell at ss_cold, where a decision near balance
+# takes 27 ns. With short steps through the whole evaluation of the decision under test (clk_cmp
+# high from 187.5 to 250 ns) the runs decided as with a 0.025 ns limit. A 0.2 ns limit outside
+# it moved a trip point of a mismatch sample.
 EVALUATION = (186.5e-9, 63e-9)
 MINUTES = 25
 

@@ -123,17 +123,25 @@ The offset deck took 12 to 14 CPU minutes a run
    search finds.
 
    A 0.1 ns step limit alone gave the old deck's four trip points at tt but moved the low-noise
-   trip point after a 1 up by one cell (39 uV) at ss_cold. There a decision near balance took
-   27 ns, and a single run at 0.39 mV decided high with limits of 0.05 and 0.025 ns and low with
-   0.1 ns. The bench therefore keeps the 0.1 ns limit and adds breakpoints every 0.1 ns (10 ps
-   steps) through the whole evaluation of the decision under test. A 0.2 ns limit alone moved
-   both fast trip points at tt by one cell and was not tried further.
+   trip point after a 1 up by one cell (39 uV) at ss_cold, where a decision near balance took
+   27 ns. A single run at 0.39 mV there decided high with limits of 0.05 and 0.025 ns and low
+   with 0.1 ns. The bench therefore adds breakpoints every 0.1 ns (10 ps steps) through the
+   whole evaluation of the decision under test, on the 0.1 ns limit. A 0.2 ns limit with the
+   same breakpoints moved the fast trip point after a 0 of sample 1 by one cell (a single run
+   at -13.281 mV decided high, against low with 0.025 ns), so it was not kept.
 
-   The old figures below come from the CI run of commit f4b7442 and the old CPU minutes from
-   the sign-off run of commit 4a25acd (same deck); the new ones from ``signoff sim`` of offset
-   at commit 8325b34, extracted core, on a machine shared with other runs. Sample 1 was run by
-   hand with signoff's netlist and start-up file (see the next note). The old deck printed
-   every digit of its grid values and the bench prints five decimals of the same values.
+   At ff_hot the old deck itself was off. The fast trip point after a 1 came out one cell
+   higher on the bench (0.64453 against 0.60547 mV), and a single run at 0.625 mV decided high
+   with the old deck's 0.05 ns limit but low with 0.025 ns and with every limit tried on the
+   0.1 ns breakpoints. The fast memory at ff_hot is thus 0.117 mV, not 0.078 mV, and the row
+   comparator_memory_fast misses there as well.
+
+   The old figures and minutes below come from the CI run of commit f4b7442 (each run's minutes
+   from its deck to the end of its log, on 8 busy cores). The new ones come from ``signoff sim``
+   of offset at commit 8325b34 (extracted core, up to two runs at a time on a machine shared
+   with other runs); sample 1 was run by hand with signoff's netlist and start-up file (see the
+   next note). The old deck printed every digit of its grid values and the bench prints five
+   decimals of the same values.
 
    .. list-table::
       :header-rows: 1
@@ -151,7 +159,7 @@ The offset deck took 12 to 14 CPU minutes a run
         - 0.1953125
         - 0.1171875
         - 48
-        - 12.5
+        - 14.0
       * - tt, new
         - 0.54687
         - 0.46875
@@ -165,7 +173,7 @@ The offset deck took 12 to 14 CPU minutes a run
         - 2.34375
         - 0.3125
         - 48
-        - 13.7
+        - 13.0
       * - ss_cold, new
         - 0.60547
         - 0.21484
@@ -173,13 +181,27 @@ The offset deck took 12 to 14 CPU minutes a run
         - 0.31250
         - 40
         - 6.8
+      * - ff_hot, old
+        - 0.56640625
+        - 0.60546875
+        - 0.078125
+        - 0.078125
+        - 48
+        - 13.4
+      * - ff_hot, new
+        - 0.58594
+        - 0.60547
+        - 0.11719
+        - 0.07812
+        - 30
+        - 4.9
       * - sample 1 at tt, old
         - -12.36328125
         - -4.375
         - 1.796875
         - 0.1171875
         - 48
-        - 11.9 to 13.4 (any sample)
+        - 13.6
       * - sample 1 at tt, new
         - -12.36328
         - -4.37500
