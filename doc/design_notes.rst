@@ -136,12 +136,12 @@ The offset deck took 12 to 14 CPU minutes a run
    0.1 ns breakpoints. The fast memory at ff_hot is thus 0.117 mV, not 0.078 mV, and the row
    comparator_memory_fast misses there as well.
 
-   The old figures and minutes below come from the CI run of commit f4b7442 (each run's minutes
-   from its deck to the end of its log, on 8 busy cores). The new ones come from ``signoff sim``
-   of offset at commit 8325b34 (extracted core, up to two runs at a time on a machine shared
-   with other runs); sample 1 was run by hand with signoff's netlist and start-up file (see the
-   next note). The old deck printed every digit of its grid values and the bench prints five
-   decimals of the same values.
+   The old figures and minutes below come from the CI run of commit f4b7442, in wall minutes
+   of each run from its deck to the end of its log on 8 busy cores. The new ones come from
+   ``signoff sim`` of offset at commit 8325b34 in CPU minutes (extracted core, up to two runs at
+   a time on a machine shared with other runs); sample 1 was run by hand with signoff's netlist
+   and start-up file (see the next note). The old deck printed every digit of its grid values
+   and the bench prints five decimals of the same values.
 
    .. list-table::
       :header-rows: 1
@@ -152,7 +152,7 @@ The offset deck took 12 to 14 CPU minutes a run
         - memory_fast_mv
         - memory_low_noise_mv
         - Transients
-        - CPU minutes
+        - Minutes
       * - tt, old
         - 0.546875
         - 0.46875
@@ -219,14 +219,18 @@ A mismatch sample run by hand drew another sample
    run by hand that is to repeat a sample.
 
 The convert and testmode benches ran independent simulations one after another
-   The convert bench characterised the corner (array steps and frames, about 9.5 CPU minutes
-   at tt) before it started the converter (about 25), and the testmode bench ran the
-   test-setting noise estimate (about 1.5) before its first pass. Neither result is read by the
-   other run, so each bench now starts the shorter work in a second thread, and two ngspice
-   processes run at once. The CPU time is unchanged and the wall time falls by the shorter
-   work. Replayed on the saved outputs of the CI run of commit f4b7442 at tt, both benches
-   printed the same figures as that run (code_error_lsb 1.2500, power_uw 34.5116, inl_lsb
-   0.6315).
+   The convert bench characterised the corner (array steps and frames) before it started the
+   converter, and the testmode bench ran the test-setting noise estimate before its first
+   pass. Neither result is read by the other run, so each bench now starts the shorter work in
+   a second thread, and two ngspice processes run at once. The CPU time is unchanged and the
+   wall time falls by the shorter work. At tt (``signoff sim``, commit 5ba09f7, extracted core)
+   the convert bench took 12.8 minutes of wall time and 17.2 CPU minutes (array steps 0.2,
+   frames 4.3, converter 12.8) and printed code_error_lsb 1.2500, power_uw 34.5116 and span_v
+   1.26772, as in the CI run of commit f4b7442, where it took 21.4 minutes on busier cores. The
+   testmode bench took 30.9 minutes of wall time and 31.0 CPU minutes (noise estimate 1.5,
+   pass 1 14.8, pass 2 16.0) and printed inl_lsb 0.6315, bracket_uv 446.81 and noise_test_uv
+   150.47, as in that CI run (29.8 minutes). Replayed on the saved outputs of that CI run, both
+   benches printed its figures as well.
 
 Sampler and array
 -----------------
