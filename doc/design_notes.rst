@@ -210,6 +210,11 @@ The offset deck took 12 to 14 CPU minutes a run
         - 41
         - 6.6
 
+   Samples 4 and 10 were run by hand in the same way. Sample 10, with 11.4 mV of fast memory,
+   gave the old figures exactly (offset difference 11.93359 mV) from 43 transients in 7.9 CPU
+   minutes, against 13.1 minutes. Sample 4 failed as the old deck did, with its fast trip point
+   beyond 80 mV, after 12 transients and 2.3 CPU minutes, against 3.2 minutes.
+
 A mismatch sample run by hand drew another sample
    The offset bench started by hand with signoff's header and netlist for sample 1 gave an
    operating point of the drawn core with cs1 at 0.6359 V, against 0.6380 V in the sign-off
