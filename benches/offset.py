@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import spice, stimulus
 
-# Trip-point grid: the old deck's 12 bisection steps over +-80 mV
+# Trip-point grid: 12 halvings of +-80 mV (39 uV)
 RANGE = 80e-3
 STEPS = 12
 CELLS = 2**STEPS
@@ -169,8 +169,13 @@ class Comparator:
                                         text=True, bufsize=1)
         # Kill a hung process so that the read below ends and the bench fails
         self.timer = threading.Timer(MINUTES * 60, self.process.kill)
+        self.timer.daemon = True
         self.timer.start()
-        self.command("echo loaded")
+        try:
+            self.command("echo loaded")
+        except spice.SimulationFailed:
+            self.close()
+            raise
 
     def command(self, text):
         """Send commands and return what ngspice printed for them; an error fails."""
@@ -185,10 +190,10 @@ class Comparator:
             if line.strip() == self.DONE:
                 output = "".join(lines)
                 if fatal := spice.FATAL.search(output):
-                    raise spice.SimulationFailed(f"ngspice printed '{fatal.group(0).strip()}'")
+                    raise spice.SimulationFailed(f"ngspice printed '{fatal.group(0).strip()}'; see {self.log.name}")
                 return output
             lines.append(line)
-        raise spice.SimulationFailed(f"ngspice stopped or took over {MINUTES} minutes")
+        raise spice.SimulationFailed(f"ngspice stopped or took over {MINUTES} minutes; see {self.log.name}")
 
     def setting(self, name, previous):
         level_value = SETTINGS[name] * self.vdd
