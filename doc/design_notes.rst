@@ -164,6 +164,131 @@ The noise bench read its windows from coupled lifts and its gains from one input
    second stage is 0.192 and not 0.316 (the one-sided reading counted the first stage's
    imbalance after late as signal) and d's window from its own rise is 1.88 ns, not 7.58 ns.
 
+The offset deck took 12 to 14 CPU minutes a run
+   Each of its 13 runs (three corners and ten samples) made 48 transients of 300 ns at a 0.05 ns
+   step limit on the default solver. The search is now the command bench benches/offset.py. It
+   keeps one ngspice in pipe mode, so that the circuit and its mismatch stay loaded between
+   transients, and runs on KLU. The first trip point is bisected over +-80 mV as before. Each
+   later one starts from a nearby trip point (the fast one after a 1 for the low-noise setting)
+   with cuts 8 cells either side, which widen fourfold until one decision lies on each side. The
+   bisection then ends in the cell where the decisions change, which is the cell that the whole
+   search finds.
+
+   A 0.1 ns step limit alone gave the old deck's four trip points at tt but moved the low-noise
+   trip point after a 1 up by one cell (39 uV) at ss_cold, where a decision near balance took
+   27 ns. A single run at 0.39 mV there decided high with limits of 0.05 and 0.025 ns and low
+   with 0.1 ns. The bench therefore adds breakpoints every 0.1 ns (10 ps steps) through the
+   whole evaluation of the decision under test, on the 0.1 ns limit. A 0.2 ns limit with the
+   same breakpoints moved the fast trip point after a 0 of sample 1 by one cell (a single run
+   at -13.281 mV decided high, against low with 0.025 ns), so it was not kept.
+
+   At ff_hot the old deck itself was off. The fast trip point after a 1 came out one cell
+   higher on the bench (0.64453 against 0.60547 mV), and a single run at 0.625 mV decided high
+   with the old deck's 0.05 ns limit but low with 0.025 ns and with every limit tried on the
+   0.1 ns breakpoints. The fast memory at ff_hot is thus 0.117 mV, not 0.078 mV, and the row
+   comparator_memory_fast misses there as well.
+
+   The old figures and minutes below come from the CI run of commit f4b7442, in wall minutes
+   of each run from its deck to the end of its log on 8 busy cores. The new ones come from
+   ``signoff sim`` of offset at commit 8325b34 in CPU minutes (extracted core, up to two runs at
+   a time on a machine shared with other runs); sample 1 was run by hand with signoff's netlist
+   and start-up file (see the next note). The old deck printed every digit of its grid values
+   and the bench prints five decimals of the same values.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - offset_fast_mv
+        - offset_low_noise_mv
+        - memory_fast_mv
+        - memory_low_noise_mv
+        - Transients
+        - Minutes
+      * - tt, old
+        - 0.546875
+        - 0.46875
+        - 0.1953125
+        - 0.1171875
+        - 48
+        - 14.0
+      * - tt, new
+        - 0.54687
+        - 0.46875
+        - 0.19531
+        - 0.11719
+        - 30
+        - 5.0
+      * - ss_cold, old
+        - 0.60546875
+        - 0.21484375
+        - 2.34375
+        - 0.3125
+        - 48
+        - 13.0
+      * - ss_cold, new
+        - 0.60547
+        - 0.21484
+        - 2.34375
+        - 0.31250
+        - 40
+        - 6.8
+      * - ff_hot, old
+        - 0.56640625
+        - 0.60546875
+        - 0.078125
+        - 0.078125
+        - 48
+        - 13.4
+      * - ff_hot, new
+        - 0.58594
+        - 0.60547
+        - 0.11719
+        - 0.07812
+        - 30
+        - 4.9
+      * - sample 1 at tt, old
+        - -12.36328125
+        - -4.375
+        - 1.796875
+        - 0.1171875
+        - 48
+        - 13.6
+      * - sample 1 at tt, new
+        - -12.36328
+        - -4.37500
+        - 1.79687
+        - 0.11719
+        - 41
+        - 6.6
+
+   Samples 4 and 10 were run by hand in the same way. Sample 10, with 11.4 mV of fast memory,
+   gave the old figures exactly (offset difference 11.93359 mV) from 43 transients in 7.9 CPU
+   minutes, against 13.1 minutes. Sample 4 failed as the old deck did, with its fast trip point
+   beyond 80 mV, after 12 transients and 2.3 CPU minutes, against 3.2 minutes.
+
+A mismatch sample run by hand drew another sample
+   The offset bench started by hand with signoff's header and netlist for sample 1 gave an
+   operating point of the drawn core with cs1 at 0.6359 V, against 0.6380 V in the sign-off
+   run, so it simulated another sample. signoff starts ngspice with a start-up file of its own
+   (build/signoff/NAME/spice/.spiceinit, which sets ngbehavior=hsa among others), and with
+   SPICE_USERINIT_DIR pointed at that folder the draw matched. You must do the same for any
+   run by hand that is to repeat a sample.
+
+The convert and testmode benches ran independent simulations one after another
+   The convert bench characterised the corner (array steps and frames) before it started the
+   converter, and the testmode bench ran the test-setting noise estimate before its first
+   pass. Neither result is read by the other run, so each bench now starts the shorter work in
+   a second thread, and two ngspice processes run at once. The CPU time is unchanged and the
+   wall time falls by the shorter work. At tt (``signoff sim``, commit 5ba09f7, extracted core)
+   the convert bench took 12.8 minutes of wall time and 17.2 CPU minutes (array steps 0.2,
+   frames 4.3, converter 12.8) and printed code_error_lsb 1.2500, power_uw 34.5116 and span_v
+   1.26772, as in the CI run of commit f4b7442, where it took 21.4 minutes on busier cores. The
+   testmode bench took 30.9 minutes of wall time and 31.0 CPU minutes (noise estimate 1.5,
+   pass 1 14.8, pass 2 16.0) and printed inl_lsb 0.6315, bracket_uv 446.81 and noise_test_uv
+   150.47, as in that CI run (29.8 minutes). Replayed on the saved outputs of that CI run, both
+   benches printed its figures as well.
+
 Sampler and array
 -----------------
 
