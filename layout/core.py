@@ -724,6 +724,34 @@ def dummy(kind, vt, w, l, net):
     return Strip(kind, vt, w, l, [net, net], [net])
 
 
+def run_gate(place, comparator, kind):
+    """The run NAND and its inverter, drawn symmetric about the axis so that out_p and out_n see
+    the same evaluate and run_b. Returns the inverter's half for the left of the row, and the
+    centre: the out_p device, the evaluate device in two fingers, and the out_n device.
+
+    The NAND's stack puts out_p between mid1 and mid2 and out_n between mid2 and vss, so the
+    stripes next to their gates differ; mid2 takes the outer ends so that its track is mirrored."""
+    nand, inverter = comparator + "xrun1/", comparator + "xrun2/"
+    found = {device.name.rpartition("/")[2]: device for device in place.take(re.escape(nand) + rf"x{kind}\w")}
+    half = place.take(re.escape(inverter) + rf"x{kind}")[0]
+    evaluate, out_p, out_n = (found[f"x{kind}{letter}"] for letter in "abc")
+    if half.w % 20 or evaluate.w % 20:
+        sys.exit("the run gate's devices do not split into two equal fingers")
+    run, run_b = half.nets[0], half.nets[1]
+    other = "vss" if kind == "n" else "vdda"
+    side = [Strip(kind, "", half.w // 2, half.l, [run, other], [run_b])]
+    if kind == "n":
+        mid1, mid2 = evaluate.nets[2], out_p.nets[2]
+        centre = [Strip(kind, "", out_p.w, out_p.l, [mid2, mid1], [out_p.nets[1]]),
+                  Strip(kind, "", evaluate.w // 2, evaluate.l, [mid1, run_b, mid1], [evaluate.nets[1]] * 2),
+                  Strip(kind, "", out_n.w, out_n.l, [other, mid2], [out_n.nets[1]])]
+    else:
+        centre = [Strip(kind, "", out_p.w, out_p.l, [run_b, other], [out_p.nets[1]]),
+                  Strip(kind, "", evaluate.w // 2, evaluate.l, [other, run_b, other], [evaluate.nets[1]] * 2),
+                  Strip(kind, "", out_n.w, out_n.l, [other, run_b], [out_n.nets[1]])]
+    return side, centre
+
+
 def build(devices):
     place = Placement(devices)
     stack = Stack()
@@ -764,7 +792,8 @@ def build(devices):
     # Place the second stage, the latch and the output latch in one ring
     m2, m3 = place.sided(c + "xm2_p")[0], place.sided(c + "xm3_p")[0]
     buffers = ["xbuf_p1", "xbuf_p2", "xbuf_p3", "xsr_p"]
-    centre = ["xrun1", "xrun2"]
+    run_n, centre_n = run_gate(place, c, "n")
+    run_p, centre_p = run_gate(place, c, "p")
     stack.add([
         mirrored_row("p", "vdda", [dummy("p", "", m2.w, m2.l, "vdda"), m2], place.strips(c + "xm2_tail_f", c + "xm2_tail_ln")),
         mirrored_row("n", "vss", place.sided(c + "xmd_reset_p", c + "xmd_ln_p", c + "xmd_ln_clear_p")),
@@ -772,8 +801,8 @@ def build(devices):
         mirrored_row("n", "vss", [dummy("n", "lvt", m3.w, m3.l, "vss"), m3] + place.sided(c + "xm4_p"), place.strips(c + "xm3_tail")),
         mirrored_row("p", "vdda", place.sided(c + "xm5_p", c + "xm6_p", c + "xm7_p", c + "xme_ln_p", c + "xme_ln_charge_p")),
         mirrored_row(None, None, capacitors(c + "e_ln_p") + capacitors(c + "e_p"), taps=False),
-        mirrored_row("n", "vss", gates(buffers, "n", sided=True), gates(centre, "n")),
-        mirrored_row("p", "vdda", gates(buffers, "p", sided=True), gates(centre, "p")),
+        mirrored_row("n", "vss", gates(buffers, "n", sided=True) + run_n, centre_n),
+        mirrored_row("p", "vdda", gates(buffers, "p", sided=True) + run_p, centre_p),
     ], rings=[("vss", "p")], bridges=6)
 
     # Place the clock and setting buffers beside the tail capacitors' charging switches
@@ -913,8 +942,9 @@ class Field:
         needed |= {net for net in places if mirror(net) in needed}
         # Each net that crosses the axis gets an m4 bridge between its two parts' trunks, in the
         # room left above its block's rows: p nets upwards, then their mirrors down again, so that
-        # each bridge's neighbours mirror its partner's
-        firsts = sorted(net for net in self.parts if net < mirror(net))
+        # each bridge's neighbours mirror its partner's. The latch outputs take the middle two,
+        # where every crossing of theirs with another pair's bridge or trunk has its mirror.
+        firsts = sorted((net for net in self.parts if net < mirror(net)), key=lambda net: (net.endswith("/out_n"), net))
         order = firsts + [mirror(net) for net in reversed(firsts)]
         if len(order) > len(stack.bridge_heights):
             sys.exit("no room for the bridges")
