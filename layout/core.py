@@ -500,6 +500,10 @@ def slots_for(nets):
             common.append([net])
         elif net < partner or partner not in nets:
             crossing.append(net)
+    # Keep evaluate off the tracks beside the latch outputs, whose overshoot above vdda its edge sets
+    if any("/out_" in net for net in nets):
+        common.sort(key=lambda slot: slot[0].endswith("/evaluate"))
+
     # p nets outward, then their mirrors inward again, so that each crossing net's neighbours mirror its partner's
     ordered = [[net] for net in crossing] + [[mirror(net)] for net in reversed(crossing) if mirror(net) in nets]
     return split + common + ([["vss"]] + ordered + [["vss"]] if crossing else [])
