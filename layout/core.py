@@ -787,6 +787,19 @@ def build(devices):
     stack.add([mirrored_row("n", "vss", place.sided(i + r"xm\w+_p_n"), place.strips(i + r"xm\w+_[12]n")),
                mirrored_row("p", "vdda", place.sided(i + r"xm\w+_p_p"), place.strips(i + r"xm\w+_[12]p"))])
 
+    # Place the tail switches just below the first stage, which keeps its common sources short, the
+    # 1, 3 and 12 unit groups interleaved so that their centroids lie within half a unit of the
+    # rows' middle; the test switches flank the signal pair's
+    fast, slow, seen = [], [], defaultdict(int)
+    for code in "bbbabbbsabbbabbb":
+        group = PAIR_GROUPS[code][0]
+        fast += place.strips(c + f"xmsw_{group}_{seen[group]}")
+        slow += place.strips(c + f"xmsw_{group}_{seen[group]}_ln")
+        seen[group] += 1
+        if code == "s":
+            fast = fast[:-1] + place.strips(c + r"xmsw_test_[01]") + fast[-1:] + place.strips(c + r"xmsw_test_[23]")
+    stack.add([plain_row("p", c + "tail", fast), plain_row("p", c + "tail", slow)])
+
     # Place the first stage in its rings
     stack.add(pair_rows(place, c), rings=[("vdda", "n"), ("vss", "p")])
 
@@ -831,18 +844,6 @@ def build(devices):
     # Place the residue setting and the tail gating logic
     names = ["xres1", "xres2", "xgate_f", "xgate_res_f", "xgate_l", "xgate_res_l", "xgate_test", "xgate2_f", "xgate2_l"]
     stack.add([plain_row("n", "vss", gates(names, "n")), plain_row("p", "vdda", gates(names, "p"))])
-
-    # Place the tail switches, the 1, 3 and 12 unit groups interleaved so that their centroids lie
-    # within half a unit of the rows' middle; the test switches flank the signal pair's
-    fast, slow, seen = [], [], defaultdict(int)
-    for code in "bbbabbbsabbbabbb":
-        group = PAIR_GROUPS[code][0]
-        fast += place.strips(c + f"xmsw_{group}_{seen[group]}")
-        slow += place.strips(c + f"xmsw_{group}_{seen[group]}_ln")
-        seen[group] += 1
-        if code == "s":
-            fast = fast[:-1] + place.strips(c + r"xmsw_test_[01]") + fast[-1:] + place.strips(c + r"xmsw_test_[23]")
-    stack.add([plain_row("p", c + "tail", fast), plain_row("p", c + "tail", slow)])
 
     arrays = defaultdict(list)
     for name in place.left():
