@@ -131,7 +131,7 @@ XMtail_ln_21 vss tail_ln vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8
 * ratio 1 : 3 : 12 in both. The fingers are wide for gm/Id near 13 at 125 C in the low-noise
 * setting, and their n-wells sit on vdda, which raises the pfet's threshold at ff and 125 C
 * so that x can swing further before the fingers leave saturation.
-XMsw_sig_0 cs1 gate_f_b tail tail sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast tail, about 6 uA a unit at tt
+XMsw_sig_0 cs1 gate_f_b tail tail sky130_fd_pr__pfet_01v8_hvt w=0.46 l=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 $ fast tail, about 6 uA a unit at tt, wider for the drawn cs1 (44 fF of wiring against 25 fF a unit on cs12)
 XMsw_sig_0_ln cs1 gate_l_b tail tail sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low-noise tail, about 60 uA a unit at tt
 XMp_sig_0 x_p top_p cs1 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 XMn_sig_0 x_n top_n cs1 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
@@ -142,15 +142,15 @@ XMsw_test_2 cs1 gate_test tail tail sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.
 XMsw_test_3 cs1 gate_test tail tail sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * First residue pair, three units
-XMsw_int1_0 cs3 gate_res_f tail tail sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_int1_0 cs3 gate_res_f tail tail sky130_fd_pr__pfet_01v8_hvt w=0.45 l=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ wider for the drawn cs3 (39 fF of wiring a unit)
 XMsw_int1_0_ln cs3 gate_res_l tail tail sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMp_int1_0 x_p int1_p cs3 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 XMn_int1_0 x_n int1_n cs3 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
-XMsw_int1_1 cs3 gate_res_f tail tail sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_int1_1 cs3 gate_res_f tail tail sky130_fd_pr__pfet_01v8_hvt w=0.45 l=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XMsw_int1_1_ln cs3 gate_res_l tail tail sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMp_int1_1 x_p int1_p cs3 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 XMn_int1_1 x_n int1_n cs3 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
-XMsw_int1_2 cs3 gate_res_f tail tail sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsw_int1_2 cs3 gate_res_f tail tail sky130_fd_pr__pfet_01v8_hvt w=0.45 l=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XMsw_int1_2_ln cs3 gate_res_l tail tail sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMp_int1_2 x_p int1_p cs3 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 XMn_int1_2 x_n int1_n cs3 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32

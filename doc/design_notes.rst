@@ -463,6 +463,49 @@ A symmetric run NAND and held outputs lost the fast decisions
    and 7.78 fF to out_n, the imbalance reversed, and no fast decision moved its outputs at
    tt, ss_cold or ff_hot. Neither change was kept.
 
+The run NAND's placement unbalanced the latch outputs
+   The NAND's evaluate device sat beside out_p's device and the run inverter beside out_n's,
+   so evaluate coupled 7.55 fF to out_p and 7.22 fF to out_n, and run_b 0.12 and 0.45 fF
+   (extraction of commit 4a25acd). The NAND and its inverter are now drawn symmetric about
+   the axis without a change to the circuit: out_p's and out_n's devices mirror each other,
+   the evaluate device sits on the axis in two fingers and the inverter is split into two
+   halves at the ends. evaluate then coupled 7.37 fF to each output and run_b 0.32 fF
+   (extraction of commit 7c33f55). mid1 and mid2 still differ, because the stack puts out_p
+   between them and out_n between mid2 and vss, and out_p couples 0.03 fF to mid1.
+
+The latch outputs' bridges at the top or bottom unbalanced them
+   Moving the out_p and out_n bridges above the other crossing nets' bridges, so that no
+   other trunk crossed them, left out_n's coupling to cmp_p 0.86 fF below out_p's to cmp_n
+   and their coupling to vss 0.82 fF apart. Moving them below every other bridge gave 0.85
+   and 0.64 fF (earlier versions of the script). Their bridges are now the middle two of the
+   nest, where each crossing with another pair has its mirror, and every coupling of out_p
+   matches out_n's mirror coupling within 0.03 fF (extraction of commit 7c33f55).
+
+evaluate ran on the tracks beside the latch outputs
+   Nets that set the timing take the tracks nearest their rows, so in two of the latch's
+   channels evaluate's track ran 0.2 um from out_p's and out_n's. Where a channel holds a latch
+   output, evaluate now takes the outermost of the full-width tracks, and its coupling fell
+   from 7.37 to 2.17 fF on each output (extraction of commit e89504b), and to 1.51 fF with the
+   tail switches moved.
+
+The common sources ran the height of the core
+   The tail switches sat in the top rows, above the logic, so cs1, cs3 and cs12 each ran two
+   trunks about 336 um long and carried 167.5, 256.7 and 444.4 fF of wiring (extraction of
+   commit 4a25acd), or 167.5, 85.6 and 37.0 fF a unit. The signal unit's source then rose last
+   on its 6 uA fast switch, and the fast weights read a_ratio 1.31 and b_ratio 1.70 at tt. The
+   tail switch rows are now just below the first stage's rings. The common sources carry 43.7,
+   117.6 and 297.8 fF (43.7, 39.2 and 24.8 fF a unit), while the tail switches' gate nets grew
+   from 22 to 38 fF to 139 to 162 fF, since they now run from the logic at the top down to those
+   rows (extraction of commit 46ecf28). The model bench at tt then read a_ratio 0.962 and
+   b_ratio 1.117 on the extracted core (signoff sim, commit 46ecf28).
+
+One trunk for each tail gate net unbalanced the residue pairs
+   Running each tail switch gate net on a single trunk on one side halved its wiring, but the
+   residue pairs' field trunks then crossed it on one side only, and int1_p coupled 0.32 fF to
+   gate_f_b and to gate_res_f against nothing on int1_n (an earlier version of the script).
+   When both gates fall, that steps int1_p by about 0.17 mV on C1's 6.8 pF, or about 0.5 mV at
+   the signal pair weighted by a (a hand estimate). The gate nets keep a trunk on each side.
+
 Logic and co-simulation
 -----------------------
 
