@@ -471,7 +471,9 @@ The run NAND's placement unbalanced the latch outputs
    the evaluate device sits on the axis in two fingers and the inverter is split into two
    halves at the ends. evaluate then coupled 7.37 fF to each output and run_b 0.32 fF
    (extraction of commit 7c33f55). mid1 and mid2 still differ, because the stack puts out_p
-   between them and out_n between mid2 and vss, and out_p couples 0.03 fF to mid1.
+   between them and out_n between mid2 and vss, and out_p couples 0.03 fF to mid1. When
+   evaluate rises at ff_hot, out_p and out_n now reach 2.075 V, 0.3 mV apart (a copy of the
+   core_decision deck with the latch outputs saved, extraction of commit 4cf63ed).
 
 The latch outputs' bridges at the top or bottom unbalanced them
    Moving the out_p and out_n bridges above the other crossing nets' bridges, so that no
@@ -498,6 +500,15 @@ The common sources ran the height of the core
    from 22 to 38 fF to 139 to 162 fF, since they now run from the logic at the top down to those
    rows (extraction of commit 46ecf28). The model bench at tt then read a_ratio 0.962 and
    b_ratio 1.117 on the extracted core (signoff sim, commit 46ecf28).
+
+The signal unit still carried the most wiring a unit
+   With the tail switches moved, cs1 still carries 19 fF a unit more than cs12 and cs3 14 fF
+   more, so b_ratio stood at 1.117 at tt, near its limit of 1.15. The signal unit's fast switch
+   is now 0.46 um wide and the first residue group's 0.45 um, against 0.42 um on cs12, roughly
+   in proportion to each source's capacitance a unit with about 150 fF of finger capacitance
+   (a hand estimate). The model bench on the extracted core reads a_ratio 0.939 and b_ratio
+   0.990 at tt, and 0.962 and 1.011 at ss_cold, with real zeros at both (signoff sim, commit
+   f72c3c9).
 
 One trunk for each tail gate net unbalanced the residue pairs
    Running each tail switch gate net on a single trunk on one side halved its wiring, but the
