@@ -473,7 +473,9 @@ The run NAND's placement unbalanced the latch outputs
    (extraction of commit 7c33f55). mid1 and mid2 still differ, because the stack puts out_p
    between them and out_n between mid2 and vss, and out_p couples 0.03 fF to mid1. When
    evaluate rises at ff_hot, out_p and out_n now reach 2.075 V, 0.3 mV apart (a copy of the
-   core_decision deck with the latch outputs saved, extraction of commit 4cf63ed).
+   core_decision deck with the latch outputs saved, extraction of commit 4cf63ed). The
+   core_decision deck then follows every input, in 17.83 ns at tt, 24.83 ns at ss_cold and
+   16.13 ns at ff_hot (sign-off run of signoff/core.toml, commit 4cf63ed).
 
 The latch outputs' bridges at the top or bottom unbalanced them
    Moving the out_p and out_n bridges above the other crossing nets' bridges, so that no
@@ -516,6 +518,13 @@ One trunk for each tail gate net unbalanced the residue pairs
    gate_f_b and to gate_res_f against nothing on int1_n (an earlier version of the script).
    When both gates fall, that steps int1_p by about 0.17 mV on C1's 6.8 pF, or about 0.5 mV at
    the signal pair weighted by a (a hand estimate). The gate nets keep a trunk on each side.
+
+The low-noise setting decides in 30.65 ns at ss, 1.62 V, 125 C
+   With the offset gone, the decision bench on the redrawn core follows every input at ss,
+   1.62 V, 125 C, where no decision moved its outputs before, but the low-noise decisions take
+   30.65 ns against 25, while the fast ones take 19.0 ns and the test setting 17.35 ns (signoff
+   sim of decision, commit 80537e5). The ramp's nfet is slowest at 125 C by design, so the
+   low-noise timer and the second stage set this time, not the layout. Not fixed.
 
 Logic and co-simulation
 -----------------------
