@@ -523,7 +523,7 @@ The low-noise setting decides in 30.65 ns at ss, 1.62 V, 125 C
    With the offset gone, the decision bench on the redrawn core follows every input at ss,
    1.62 V, 125 C, where no decision moved its outputs before, but the low-noise decisions take
    30.65 ns against 25, while the fast ones take 19.0 ns and the test setting 17.35 ns (signoff
-   sim of decision, commit 80537e5). The ramp's nfet is slowest at 125 C by design, so the
+   sim of decision, commit 4cf63ed). The ramp's nfet is slowest at 125 C by design, so the
    low-noise timer and the second stage set this time, not the layout. Not fixed.
 
 Logic and co-simulation
