@@ -496,8 +496,8 @@ The common sources ran the height of the core
    The tail switches sat in the top rows, above the logic, so cs1, cs3 and cs12 each ran two
    trunks about 336 um long and carried 167.5, 256.7 and 444.4 fF of wiring (extraction of
    commit 4a25acd), or 167.5, 85.6 and 37.0 fF a unit. The signal unit's source then rose last
-   on its 6 uA fast switch, and the fast weights read a_ratio 1.31 and b_ratio 1.70 at tt. The
-   tail switch rows are now just below the first stage's rings. The common sources carry 43.7,
+   on its 6 uA fast switch, and the fast weights read a_ratio 1.31 and b_ratio 1.70 at tt
+   (sign-off run of commit 4a25acd). The tail switch rows are now just below the first stage's rings. The common sources carry 43.7,
    117.6 and 297.8 fF (43.7, 39.2 and 24.8 fF a unit), while the tail switches' gate nets grew
    from 22 to 38 fF to 139 to 162 fF, since they now run from the logic at the top down to those
    rows (extraction of commit 46ecf28). The model bench at tt then read a_ratio 0.962 and
@@ -509,8 +509,8 @@ The signal unit still carried the most wiring a unit
    is now 0.46 um wide and the first residue group's 0.45 um, against 0.42 um on cs12, roughly
    in proportion to each source's capacitance a unit with about 150 fF of finger capacitance
    (a hand estimate). The model bench on the extracted core reads a_ratio 0.939 and b_ratio
-   0.990 at tt, and 0.962 and 1.011 at ss_cold, with real zeros at both (signoff sim, commit
-   f72c3c9).
+   0.990 at tt and 0.962 and 1.011 at ss_cold (signoff sim, commit f72c3c9), and 0.986 and
+   0.990 at ff_hot (commit 80537e5, the same circuit and layout), with real zeros at all three.
 
 One trunk for each tail gate net unbalanced the residue pairs
    Running each tail switch gate net on a single trunk on one side halved its wiring, but the
@@ -523,8 +523,8 @@ The low-noise setting decides in 30.65 ns at ss, 1.62 V, 125 C
    With the offset gone, the decision bench on the redrawn core follows every input at ss,
    1.62 V, 125 C, where no decision moved its outputs before, but the low-noise decisions take
    30.65 ns against 25, while the fast ones take 19.0 ns and the test setting 17.35 ns (signoff
-   sim of decision, commit 4cf63ed). The ramp's nfet is slowest at 125 C by design, so the
-   low-noise timer and the second stage set this time, not the layout. Not fixed.
+   sim of decision, commit 4cf63ed). The low-noise timer is slowest at 125 C by design; how the
+   time divides between the timer, the second stage and the latch was not measured. Not fixed.
 
 Logic and co-simulation
 -----------------------
