@@ -526,6 +526,14 @@ The low-noise setting decides in 30.65 ns at ss, 1.62 V, 125 C
    sim of decision, commit 4cf63ed). The low-noise timer is slowest at 125 C by design; how the
    time divides between the timer, the second stage and the latch was not measured. Not fixed.
 
+The converter still leaves the model at large inputs on the redrawn core
+   With the weights within 2 % of the low-noise setting's at ss_cold and ff_hot, the convert
+   bench's codes follow the model to within one code up to an input of 602 mV at ss_cold and
+   756 mV at ff_hot, but the next frames run to the rails, which gives 110.75 and 108.28 LSB rms
+   against 1.5 (signoff sim of convert, commit 80537e5). Before, the codes left the model from
+   frame 10 at ss_cold and earlier at ff_hot (113.8 and 233.8 LSB rms). The cause at large
+   inputs is not found yet. Not fixed.
+
 Logic and co-simulation
 -----------------------
 
