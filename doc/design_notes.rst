@@ -531,8 +531,8 @@ The converter still leaves the model at large inputs on the redrawn core
    bench's codes follow the model to within one code up to an input of 602 mV at ss_cold and
    756 mV at ff_hot, but the next frames run to the rails, which gives 110.75 and 108.28 LSB rms
    against 1.5 (signoff sim of convert, commit 80537e5). Before, the codes left the model from
-   frame 10 at ss_cold and earlier at ff_hot (113.8 and 233.8 LSB rms). The cause at large
-   inputs is not found yet. Not fixed.
+   frame 10 at ss_cold, and the bench read 113.8 and 233.8 LSB rms (sign-off run of commit
+   4a25acd). The cause at large inputs is not found yet. Not fixed.
 
 Logic and co-simulation
 -----------------------
