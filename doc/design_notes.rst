@@ -532,9 +532,9 @@ The converter still leaves the model at large inputs on the redrawn core
    756 mV at ff_hot, but the next frames run to the rails, which gives 110.75 and 108.28 LSB rms
    against 1.5 (signoff sim of convert, commit 80537e5). Before, the codes left the model from
    frame 10 at ss_cold, and the bench read 113.8 and 233.8 LSB rms (sign-off run of commit
-   4a25acd). At tt the codes follow the model over all 16 frames, 0.61 LSB rms against 1.25
-   before, and the power reads 36.38 uW against 34.51 uW, the longer tail gate nets included
-   (signoff sim of convert, commit 2786ad3). The cause at large inputs is not found yet. Not
+   4a25acd). At tt the codes follow the model over all 16 frames, 0.61 LSB rms, and the power
+   reads 36.38 uW, the longer tail gate nets included (signoff sim of convert, commit 2786ad3),
+   against 1.25 LSB rms and 34.51 uW in that sign-off run. The cause at large inputs is not found yet. Not
    fixed.
 
 Logic and co-simulation
