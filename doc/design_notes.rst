@@ -640,6 +640,80 @@ A symmetric run NAND and held outputs lost the fast decisions
    and 7.78 fF to out_n, the imbalance reversed, and no fast decision moved its outputs at
    tt, ss_cold or ff_hot. Neither change was kept.
 
+The run NAND's placement unbalanced the latch outputs
+   The NAND's evaluate device sat beside out_p's device and the run inverter beside out_n's,
+   so evaluate coupled 7.55 fF to out_p and 7.22 fF to out_n, and run_b 0.12 and 0.45 fF
+   (extraction of commit 4a25acd). The NAND and its inverter are now drawn symmetric about
+   the axis without a change to the circuit: out_p's and out_n's devices mirror each other,
+   the evaluate device sits on the axis in two fingers and the inverter is split into two
+   halves at the ends. evaluate then coupled 7.37 fF to each output and run_b 0.32 fF
+   (extraction of commit 7c33f55). mid1 and mid2 still differ, because the stack puts out_p
+   between them and out_n between mid2 and vss, and out_p couples 0.03 fF to mid1. When
+   evaluate rises at ff_hot, out_p and out_n now reach 2.075 V, 0.3 mV apart (a copy of the
+   core_decision deck with the latch outputs saved, extraction of commit 4cf63ed). The
+   core_decision deck then follows every input, in 17.83 ns at tt, 24.83 ns at ss_cold and
+   16.13 ns at ff_hot (sign-off run of signoff/core.toml, commit 4cf63ed).
+
+The latch outputs' bridges at the top or bottom unbalanced them
+   Moving the out_p and out_n bridges above the other crossing nets' bridges, so that no
+   other trunk crossed them, left out_n's coupling to cmp_p 0.86 fF below out_p's to cmp_n
+   and their coupling to vss 0.82 fF apart. Moving them below every other bridge gave 0.85
+   and 0.64 fF (earlier versions of the script). Their bridges are now the middle two of the
+   nest, where each crossing with another pair has its mirror, and every coupling of out_p
+   matches out_n's mirror coupling within 0.03 fF (extraction of commit 7c33f55).
+
+evaluate ran on the tracks beside the latch outputs
+   Nets that set the timing take the tracks nearest their rows, so in two of the latch's
+   channels evaluate's track ran 0.2 um from out_p's and out_n's. Where a channel holds a latch
+   output, evaluate now takes the outermost of the full-width tracks, and its coupling fell
+   from 7.37 to 2.17 fF on each output (extraction of commit e89504b), and to 1.51 fF with the
+   tail switches moved.
+
+The common sources ran the height of the core
+   The tail switches sat in the top rows, above the logic, so cs1, cs3 and cs12 each ran two
+   trunks about 336 um long and carried 167.5, 256.7 and 444.4 fF of wiring (extraction of
+   commit 4a25acd), or 167.5, 85.6 and 37.0 fF a unit. The signal unit's source then rose last
+   on its 6 uA fast switch, and the fast weights read a_ratio 1.31 and b_ratio 1.70 at tt
+   (sign-off run of commit 4a25acd). The tail switch rows are now just below the first stage's rings. The common sources carry 43.7,
+   117.6 and 297.8 fF (43.7, 39.2 and 24.8 fF a unit), while the tail switches' gate nets grew
+   from 22 to 38 fF to 139 to 162 fF, since they now run from the logic at the top down to those
+   rows (extraction of commit 46ecf28). The model bench at tt then read a_ratio 0.962 and
+   b_ratio 1.117 on the extracted core (signoff sim, commit 46ecf28).
+
+The signal unit still carried the most wiring a unit
+   With the tail switches moved, cs1 still carries 19 fF a unit more than cs12 and cs3 14 fF
+   more, so b_ratio stood at 1.117 at tt, near its limit of 1.15. The signal unit's fast switch
+   is now 0.46 um wide and the first residue group's 0.45 um, against 0.42 um on cs12, roughly
+   in proportion to each source's capacitance a unit with about 150 fF of finger capacitance
+   (a hand estimate). The model bench on the extracted core reads a_ratio 0.939 and b_ratio
+   0.990 at tt and 0.962 and 1.011 at ss_cold (signoff sim, commit f72c3c9), and 0.986 and
+   0.990 at ff_hot (commit 80537e5, the same circuit and layout), with real zeros at all three.
+
+One trunk for each tail gate net unbalanced the residue pairs
+   Running each tail switch gate net on a single trunk on one side halved its wiring, but the
+   residue pairs' field trunks then crossed it on one side only, and int1_p coupled 0.32 fF to
+   gate_f_b and to gate_res_f against nothing on int1_n (an earlier version of the script).
+   When both gates fall, that steps int1_p by about 0.17 mV on C1's 6.8 pF, or about 0.5 mV at
+   the signal pair weighted by a (a hand estimate). The gate nets keep a trunk on each side.
+
+The low-noise setting decides in 30.65 ns at ss, 1.62 V, 125 C
+   With the offset gone, the decision bench on the redrawn core follows every input at ss,
+   1.62 V, 125 C, where no decision moved its outputs before, but the low-noise decisions take
+   30.65 ns against 25, while the fast ones take 19.0 ns and the test setting 17.35 ns (signoff
+   sim of decision, commit 4cf63ed). The low-noise timer is slowest at 125 C by design; how the
+   time divides between the timer, the second stage and the latch was not measured. Not fixed.
+
+The converter still leaves the model at large inputs on the redrawn core
+   With the weights within 2 % of the low-noise setting's at ss_cold and ff_hot, the convert
+   bench's codes follow the model to within one code up to an input of 602 mV at ss_cold and
+   756 mV at ff_hot, but the next frames run to the rails, which gives 110.75 and 108.28 LSB rms
+   against 1.5 (signoff sim of convert, commit 80537e5). Before, the codes left the model from
+   frame 10 at ss_cold, and the bench read 113.8 and 233.8 LSB rms (sign-off run of commit
+   4a25acd). At tt the codes follow the model over all 16 frames, 0.61 LSB rms, and the power
+   reads 36.38 uW, the longer tail gate nets included (signoff sim of convert, commit 2786ad3),
+   against 1.25 LSB rms and 34.51 uW in that sign-off run. The cause at large inputs is not found yet. Not
+   fixed.
+
 Logic and co-simulation
 -----------------------
 
