@@ -772,16 +772,19 @@ the systematic offset and the low gain before the latch of the drawn core (see "
 failures"); the bootstrap's miss is the same as at ff_hot, where 1.98 V itself exceeds the
 kit's 1.95 V. Both passives crossings stand in signoff/pending.
 
-Open failures
--------------
+Closed failures
+---------------
 
-These are measured misses without a fix yet; each stands in signoff/pending with its figure.
+These were open misses; each now ends with the run that closed it.
 
 Test mode missed 1 LSB at ss_cold
    1.1427 LSB in the sign-off run of commit f4da277 (schematic). Of it, 0.8573 is the noiseless
    distance of level 2 from the line through the two end codes; the rest is level 7, which
    decides 0.142 mV from a threshold against 90 uV rms of test-setting noise, flipped one code.
    Not worked on yet.
+   Closed by the endpoint line through the converter's own first and last transition levels
+   (see "The test-mode line ran through the end codes"): 0.705 LSB at ss_cold in the sign-off
+   run of commit 4a25acd (extracted core).
 
 The extracted core decides in 34.9 ns at ss_cold
    The core_decision deck (0.5 mV, top plates loaded by 2.5 pF of MIM through 1 kOhm) gives
@@ -794,6 +797,9 @@ The extracted core decides in 34.9 ns at ss_cold
    the clock, timer and tail-gate drivers up to four times stronger (commit 374e4da) it read
    21.3 ns at tt and 29.4 ns at ss_cold, and with the shorter ramp (commit 4a25acd) 18.6 ns at
    tt and 25.09 ns at ss_cold, still 0.09 ns over (sign-off run of commit 4a25acd).
+   With the latch outputs balanced and the tail switches moved (see "The run NAND's placement
+   unbalanced the latch outputs"), the deck gives 17.83 ns at tt, 24.83 ns at ss_cold and
+   16.13 ns at ff_hot (sign-off run of signoff/core.toml, commit 4cf63ed, extracted).
 
 The extracted core loses the fast decisions at ff_hot
    In the fast setting at ff_hot no decision moves the outputs in the core_decision deck (same
@@ -810,6 +816,29 @@ The extracted core loses the fast decisions at ff_hot
    deck, every decision came out right within 15.6 ns, so what is left is the drawn core's
    systematic offset of about +0.5 mV against a low gain before the latch (see "The latch
    outputs start above vdda and unequal").
+   Closed with the systematic offset: every setting follows its input at ff_hot, in 16.13 ns
+   in the core_decision deck (commit 4cf63ed) and in the decision bench, 23.34 ns at ff,
+   1.62 V, 125 C (signoff sim of decision, commit 2786ad3, extracted).
+
+The latch outputs start above vdda and unequal
+   evaluate couples 7.55 fF to out_p and 7.22 fF to out_n, and run_b 0.12 and 0.45 fF. When
+   evaluate rises, out_p reaches 2.26 V and out_n 2.25 V at ff_hot (extracted), so the nfet
+   latch starts 16 mV towards out_n falling, and its outputs stand 0.28 V above vdda. The run
+   NAND also loads out_p on its middle nfet and out_n on its bottom one. In the low-noise
+   setting at ff_hot, +1 mV gives only +0.67 mV on d and decides wrong. With both couplings set
+   equal in a copy of the extraction, every low-noise decision came out right. This imbalance
+   is the extracted core's systematic offset, so out_p and out_n must see the same coupling to
+   evaluate and run_b, and evaluate must keep clear of both. Same decks as above.
+   The run NAND and its inverter are now drawn symmetric about the axis and evaluate keeps to
+   the outer tracks: evaluate couples 1.511 fF to each output and run_b 0.447 fF to each, and
+   the outputs reach 2.075 V at ff_hot, 0.3 mV apart (copy of the core_decision deck,
+   extraction of commit 4cf63ed). The offset is gone; the swing above 1.98 V stays open as
+   comparator_latch_swing.
+
+Open failures
+-------------
+
+These are measured misses without a fix yet; each stands in signoff/pending with its figure.
 
 The converter breaks down at ss_cold and ff_hot on the drawn core
    The convert bench reads 1.25 LSB rms at tt but 113.8 LSB rms at ss_cold, where the codes
@@ -825,17 +854,50 @@ The converter breaks down at ss_cold and ff_hot on the drawn core
    low-noise switches are ten times stronger, and there the weights stay near 3 and 12. Not
    fixed: the signal unit's common source must carry no more wiring a unit than the residue
    groups', or every group's switch must scale with its node's capacitance.
-
+   With the tail switches moved and the two small fast switches widened, the fast weights
+   read within 6 % of the low-noise ones at every corner (see "The signal unit still carried
+   the most wiring a unit"), and the convert bench gives 0.61 LSB rms at tt, but 110.75 at
+   ss_cold and 108.28 at ff_hot (signoff sim of convert, commits 2786ad3 and 80537e5,
+   extracted). The codes follow the model up to an input of 602 mV at ss_cold and 756 mV at
+   ff_hot. The cause at large inputs is the signal group's common source cs1, which keeps the
+   previous decision's level. A transient of the whole converter at ss_cold with 750 mV held
+   at its input (a copy of the convert bench's deck, extraction of commit 80537e5, nodes saved)
+   shows it. In decision 1 the top plates stand at 0.940 and 0.258 V, and the finger on
+   0.258 V pulls cs1 down to 0.658 V. Through the reset half the fingers conduct into the
+   grounded x nodes, so cs1 can only fall. It is still at 0.658 V when decision 2 starts,
+   while cs3 and cs12 start at 0.92 V. The signal unit's 6 uA fast switch then takes about 10 ns
+   to bring cs1 up to 0.93 V, most of the fast integration, and the signal pair passes almost
+   no current. With 103 mV on the top plates x_p and x_n stood within 0.85 mV of each other,
+   and its sign followed the 0.3 to 0.6 mV on int1 weighted by a. In the third frame int1 was
+   negative, decision 2 went the wrong way and the residue of 108 mV ran the loop to the rails.
+   Below about 600 mV the starting top plate lies close enough to vcm that cs1 is not pulled
+   below the level of the next decisions. A fix needs cs1, cs3 and cs12 to start each
+   decision from the same level whatever the previous top plates were, for example by
+   restoring them in the reset half without a path through the fingers. It changes the first
+   stage's topology and has not been made.
 
 The trip point remembers a large previous decision
    With the previous decision taken on +-100 mV, the low-noise trip point moves 0.117 mV at tt
    and 0.313 mV at ss_cold, and the fast one 0.195 and 2.34 mV, against 0.1 mV; at ff_hot both
-   move 0.078 mV. On the mismatch samples at tt the fast setting moves 1.25 to 11.4 mV, and on
-   samples 4, 7 and 8 its trip point lies beyond 80 mV, where the deck fails (offset deck on
-   the extracted core in the CI run of commit f4b7442). The deck holds the integrator at vcm
-   through its reset switches, whose time constant on C2 is about 25 ns, and the x-to-int2
-   coupling is 21.5 fF a side, so kickback onto int2 weighted by the fast b of 21 is a
-   candidate, not yet shown. Not fixed.
+   move 0.078 mV (offset deck on the extracted core in the CI run of commit f4b7442). The node
+   that keeps it is int2. The extraction of commit 4a25acd couples top_p to int2_p and top_n to
+   int2_n by 9.27 fF each (int1 by 1.14 fF), so the deck's step of the top plates from
+   +-50 mV to the test input, 37.5 ns before the second decision, moves int2's difference by
+   about 0.18 mV, and the reset switches, whose time constant on C2 is about 25 ns at ss_cold,
+   leave part of it when the second decision starts. Weighted by b this is the memory.
+   Node voltages at 186 ns (copies of the deck at ss_cold, extracted, all nodes saved) differ
+   between the two previous decisions on int2 by 36 uV with the integrator held and by 178 uV
+   with it floating, and on no other differential node. With the four coupling capacitors set
+   to 1e-21 F in a copy of the extraction, the deck at ss_cold gave 0.039 mV fast (from 2.34)
+   and 0.117 mV low-noise (from 0.313). In the converter the same coupling adds about
+   9e-4 of every top-plate move to int2, a linear term that the fitted state matrix absorbs.
+   With the coupling removed, int2's difference at 186 ns still depends on the previous
+   decision by 14 uV, the part of the first stage's kick through the 12x fingers' overlap that
+   the reset switches drained while x stood high and had not given back 62.5 ns after x fell.
+   With the integrator floating (reset released at 40 ns) and the coupling in place, the deck
+   gave 12.3 mV fast and 2.27 mV low-noise, all of it the top plates' step through the
+   coupling, since reset had been released while the top plates stood at the first
+   decision's level.
 
 The timer ramp swings beyond both rails
    The ramp's long nfet has about 34 fF of gate against a ramp node of about 10 fF. When the
@@ -850,16 +912,6 @@ The timer ramp swings beyond both rails
    (2.55 V, schematic at tt). All figures come from copies of the core_decision deck with a
    1 mV input and the comparator's nodes saved, commit 374e4da.
 
-The latch outputs start above vdda and unequal
-   evaluate couples 7.55 fF to out_p and 7.22 fF to out_n, and run_b 0.12 and 0.45 fF. When
-   evaluate rises, out_p reaches 2.26 V and out_n 2.25 V at ff_hot (extracted), so the nfet
-   latch starts 16 mV towards out_n falling, and its outputs stand 0.28 V above vdda. The run
-   NAND also loads out_p on its middle nfet and out_n on its bottom one. In the low-noise
-   setting at ff_hot, +1 mV gives only +0.67 mV on d and decides wrong. With both couplings set
-   equal in a copy of the extraction, every low-noise decision came out right. This imbalance
-   is the extracted core's systematic offset, so out_p and out_n must see the same coupling to
-   evaluate and run_b, and evaluate must keep clear of both. Same decks as above.
-
 The first stage loses its difference after the timer at ff_hot
    In the fast setting at ff_hot the extracted core's x rises to 0.70 V while the common
    sources sit at 0.77 V, so the fingers reach triode and join x_p to x_n through cs1, cs3 and
@@ -869,6 +921,8 @@ The first stage loses its difference after the timer at ff_hot
    the latch's own offset. Pulling the common sources to vss once late rose made it worse,
    since they then started each decision from 0 V. The integration must end while x stays
    below the common sources by a margin at ff_hot. Same decks as above.
+   With the systematic offset removed every decision at ff_hot follows its input (commit
+   4cf63ed). How close x comes to the common sources there was not measured again.
 
 The extracted comparator draws twice the schematic's charge
    A fast decision draws 3.2 to 3.9 pC from vdda on the extracted core and 1.2 to 1.4 pC on
@@ -879,6 +933,9 @@ The extracted comparator draws twice the schematic's charge
    the common sources (868 fF, 0.35 pC), gate2_f_b (0.20 pC), run (0.14 pC) and late_x, late
    and timer (0.21 pC). The low-noise decision's extra comes mostly from x_ln, which the slower
    timer lets rise to 0.51 V instead of 0.37 V (2.1 pC on 7.5 pF a side).
+   With the tail switches moved below the first stage their gate nets carry 139 to 162 fF
+   instead of 22 to 38 fF, and the convert bench reads 36.38 uW at tt (signoff sim of convert,
+   commit 2786ad3, extracted), against 34.51 uW before.
 
 The extracted core decides in 31.5 ns at tt, 1.62 V, 125 C
    The core_decision deck at tt with vdd 1.62 V and 125 C gives 31.5 ns against 25 ns

@@ -192,7 +192,7 @@ Rows F are the cases that the review of the first cut found by reading its netli
 running benches at corners and at crossings of the specification's ranges. Rows V are the
 findings of the review of the single-path comparator and the drawn core, which copied the
 core_decision deck with more nodes saved and nulled parts of the extraction (commit 374e4da,
-about 33 CPU minutes). Unless stated otherwise, figures come from the sign-off run of commit
+about 33 CPU minutes). Rows W are cases found while the V rows were worked on. Unless stated otherwise, figures come from the sign-off run of commit
 4a25acd (``signoff run`` of both configurations, every bench on the extracted core).
 
 .. list-table::
@@ -292,18 +292,25 @@ about 33 CPU minutes). Unless stated otherwise, figures come from the sign-off r
        (2.79, 11.0).
      - medium
      - Both settings share the fingers now. On the schematic their ratios read 0.93 and 0.95;
-       on the extracted core they read 1.31 and 1.70 at tt, 1.33 and 1.78 at ss_cold and 1.23
-       and 1.53 at ff_hot, against 0.85 to 1.15 (V9).
-     - Rows weight_ratio_a and weight_ratio_b; listed in signoff/pending.
+       on the first extraction 1.31 and 1.70 at tt (V9). With the tail switches moved below
+       the first stage and the two small groups' fast switches widened, they read 0.939 and
+       0.990 at tt, 0.962 and 1.011 at ss_cold and 0.986 and 0.990 at ff_hot (signoff sim of
+       model, commits f72c3c9 and 80537e5, extracted), against 0.85 to 1.15.
+     - Rows weight_ratio_a and weight_ratio_b.
    * - F10
      - The low-noise trip point moved 0.2 mV with the previous decision, the tail was 37 to
        79 mV short at the end of reset and x_ln reached 0.52 V at ff_hot.
      - medium
      - A trip-point deck measures each setting's trip point after a decision on +100 mV and
        after one on -100 mV. On the extracted core the low-noise trip point moves 0.117 mV at
-       tt and 0.313 mV at ss_cold, the fast one 0.195 and 2.34 mV; the node that keeps it is
-       not found yet.
-     - Rows comparator_memory and comparator_memory_fast (offset deck); listed in
+       tt and 0.313 mV at ss_cold, the fast one 0.195 and 2.34 mV. The node that keeps it is
+       int2: the top plates couple to int2 by 9.27 fF a side in the extraction of commit
+       4a25acd, the bench's step from the first decision's input to the test input moves
+       int2, and the reset switches (about 25 ns on C2 at ss_cold) have not restored it when
+       the decision starts. With that coupling nulled in a copy of the extraction the
+       memory at ss_cold fell to 0.039 mV fast and 0.117 mV low-noise (design notes, "The trip
+       point remembers a large previous decision"). The coupling is not cut yet.
+     - Rows comparator_memory and comparator_memory_fast (offset bench); listed in
        signoff/pending.
    * - F11
      - The comparator's offset was never reported.
@@ -327,7 +334,10 @@ about 33 CPU minutes). Unless stated otherwise, figures come from the sign-off r
      - medium
      - Transients run on KLU, the converter without its short-step grid, and the weights come
        from the converter's own frames. The drawn core's extraction made every transient
-       slower, and the offset deck's 13 runs (three corners and ten samples) take 12 to 14 CPU minutes each. See "Run time".
+       slower. The offset search is now a command bench that keeps one ngspice loaded, runs on
+       KLU and starts each later search near an earlier trip point, in 4.9 to 7.9 CPU minutes
+       a run instead of 12 to 14; the convert and testmode benches run their independent
+       simulations side by side. See "Run time".
      - The CI run's own time; listed in signoff/pending.
    * - F14
      - The core was not drawn.
@@ -359,10 +369,15 @@ about 33 CPU minutes). Unless stated otherwise, figures come from the sign-off r
        bottom one. This is the extracted core's systematic offset of about +0.5 mV, which
        decides every 0.5 mV test one way where the gain before the latch is low.
      - high
-     - None landed. Two half NANDs with swapped inputs, and outputs held at vdda until the
-       timer fires, were tried on a redrawn core and lost the fast decisions at every
-       corner (core_decision, scratch runs), so neither was kept.
-     - Rows comparator_decision and core_decision; listed in signoff/pending.
+     - Two half NANDs with swapped inputs, and outputs held at vdda until the timer fires,
+       were tried on a redrawn core and lost the fast decisions at every corner, so neither
+       was kept. The run NAND and its inverter are now drawn symmetric about the axis with the
+       same circuit, the latch outputs' bridges sit in the middle of the nest and evaluate
+       takes the outer tracks: evaluate couples 1.511 fF to each output, run_b 0.447 fF to
+       each, and every coupling of out_p matches out_n's within 0.03 fF. core_decision then
+       reads 17.83, 24.83 and 16.13 ns at tt, ss_cold and ff_hot (sign-off run of
+       signoff/core.toml, commit 4cf63ed).
+     - Rows comparator_decision and core_decision.
    * - V3
      - At ff_hot the first stage's x rose to 0.70 V against common sources at 0.77 V, the
        fingers reached triode and x_p and x_n were joined, so the gain to d fell to 0.04.
@@ -404,15 +419,18 @@ about 33 CPU minutes). Unless stated otherwise, figures come from the sign-off r
    * - V7
      - e reaches 2.04 V and cmp_n 2.03 V at ff_hot, and d -0.05 V (extracted).
      - medium
-     - None yet.
+     - None yet. With the latch outputs balanced (V2) out_p and out_n reach 2.075 V at ff_hot
+       instead of 2.26 V (copy of core_decision, extraction of commit 4cf63ed), still above
+       1.98 V.
      - Listed in signoff/pending (comparator_latch_swing).
    * - V8
      - The common sources float through reset, so the first fast decision after a low-noise
        one has 1.67 times the usual x difference at tt.
      - low
-     - None needed: a weight change, not memory; the converter's weights are read in its own
-       frames.
-     - ``convert`` and ``model`` weights.
+     - Judged a weight change at first. At large inputs it is the converter's failure (W2):
+       cs1 keeps the low level that decision 1 pulls it to, and decision 2 starts with the
+       signal pair starved.
+     - ``convert`` and ``model`` weights; row function.
    * - V9
      - On the extracted core the converter breaks down at ss_cold (113.8 LSB rms from frame 10
        on) and ff_hot (233.8 LSB rms), while tt reads 1.25 LSB. The fast weights read a =
@@ -422,9 +440,44 @@ about 33 CPU minutes). Unless stated otherwise, figures come from the sign-off r
        cs12 444.4 fF for twelve, and each unit's fast tail switch supplies about 6 uA, so the
        signal unit is the last to start (a hand estimate from the extraction).
      - high
-     - None yet. The signal unit's common source must carry no more wiring a unit than the
-       residue groups', or every group's switch must scale with its node.
-     - Rows function, weight_ratio_a and weight_ratio_b; listed in signoff/pending.
+     - The tail switch rows now sit just below the first stage, so cs1, cs3 and cs12 carry
+       43.8, 39.2 and 24.8 fF a unit, and the signal group's fast switch is 0.46 um wide and
+       the first residue group's 0.45 um, against 0.42 um (commit f72c3c9). The weight
+       ratios are met (F9) and convert reads 0.61 LSB rms at tt, but the converter still
+       breaks down at ss_cold (110.75) and ff_hot (108.28) above 602 and 756 mV of input
+       (signoff sim of convert, commit 80537e5, extracted). The cause left is W2.
+     - Rows function, weight_ratio_a and weight_ratio_b; function listed in signoff/pending.
+   * - W1
+     - The offset deck's 0.05 ns step limit misjudged a trip point at ff_hot: at 0.625 mV it
+       decided high where runs at 0.025 ns decided low, so the deck read the fast memory as
+       0.078 mV there.
+     - medium
+     - The offset bench keeps a 0.1 ns limit and adds 10 ps steps through the whole
+       evaluation of the decision under test, checked against 0.025 ns runs at the cells
+       where the limits disagreed. It reads 0.117 mV fast memory at ff_hot (signoff sim of
+       offset, commit 8325b34, extracted).
+     - ``offset`` bench; tests/test_offset.py; row comparator_memory_fast.
+   * - W2
+     - The converter runs to the rails above about 600 mV of input at ss_cold (750 mV at
+       ff_hot). Decision 1 pulls the signal group's common source cs1 down to 0.658 V through
+       the finger whose top plate stands at 0.258 V; cs1 floats through reset, where the
+       fingers can only pull it lower, so decision 2 starts with cs1 0.26 V below cs3 and cs12
+       and the signal pair passes almost no current for the 10 ns that its 6 uA switch needs.
+       With 103 mV on the top plates x_p and x_n stood 0.85 mV apart, and int1 weighted by a
+       set the decision.
+     - high
+     - None yet. The common sources must start every decision from one level whatever the
+       previous top plates were, which changes the first stage's topology and needs its own
+       review. Found in a transient of the whole converter at ss_cold with 750 mV held at its
+       input (copy of the convert bench's deck, extraction of commit 80537e5, nodes saved).
+     - Row function; listed in signoff/pending.
+   * - W3
+     - With the offset gone, every decision at ss, 1.62 V, 125 C follows its input, but the
+       low-noise decisions take 30.65 ns (fast 19.0, test 17.35).
+     - medium
+     - None yet; how the time divides between the timer, the second stage and the latch was
+       not measured.
+     - Row decision_ss_hot; listed in signoff/pending.
 
 Run time
 --------
