@@ -480,6 +480,9 @@ class Stack:
 SIDES = {}   # net: "left", "right" or "both", from a first placement
 
 
+TOP_PLATES = ("top_p", "top_n")
+RESIDUE_NODES = ("int1_p", "int1_n", "int2_p", "int2_n")
+
 # Nets whose load sets the comparator's timing take the tracks nearest their rows
 NEAR = ("/ramp", "/ramp_ln", "/late_slow", "/late_x", "/timer", "/late", "/evaluate", "/run", "/run_b")
 
@@ -503,6 +506,14 @@ def slots_for(nets):
     # Keep evaluate off the tracks beside the latch outputs, whose overshoot above vdda its edge sets
     if any("/out_" in net for net in nets):
         common.sort(key=lambda slot: slot[0].endswith("/evaluate"))
+
+    # Put a supply track between the top plates' track and the residue nodes' tracks. Without it
+    # the top plates' steps reach int1 and int2 through 0.2 um of m2 side by side.
+    plates = [slot for slot in split if slot[0] in TOP_PLATES]
+    supply = [slot for slot in common if slot[0] in ("vdda", "vss")][:1]
+    if plates and supply and any(slot[0] in RESIDUE_NODES for slot in split):
+        split = [slot for slot in split if slot not in plates] + supply + plates
+        common = [slot for slot in common if slot not in supply]
 
     # p nets outward, then their mirrors inward again, so that each crossing net's neighbours mirror its partner's
     ordered = [[net] for net in crossing] + [[mirror(net)] for net in reversed(crossing) if mirror(net) in nets]
