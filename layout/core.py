@@ -1,5 +1,6 @@
 # Core layout: comparator and integrator
 
+import itertools
 import math
 import re
 import sys
@@ -716,12 +717,19 @@ def pair_rows(place, comparator):
     w, l = widths.pop(), lengths.pop()
     rows = []
     for pattern in PAIR_ROWS:
-        sd, gates = [comparator + "x_p"], []
-        for code in pattern:
-            _, gate, source = PAIR_GROUPS[code]
-            gates += [gate + "_p"] * 2
-            sd += [comparator + source, comparator + "x_p"]
-        half = [dummy("p", "lvt", w, l, "vdda"), Strip("p", "lvt", w, l, sd, gates)]
+        # Give each signal unit its own diffusion. Its gates then sit 1.2 um from the 12x
+        # neighbours' with two x_p stripes between, instead of 0.36 um across one.
+        strips = []
+        for signal, run in itertools.groupby(pattern, key=lambda code: code == "s"):
+            codes = "".join(run)
+            for part in (codes if signal else [codes]):
+                sd, gates = [comparator + "x_p"], []
+                for code in part:
+                    _, gate, source = PAIR_GROUPS[code]
+                    gates += [gate + "_p"] * 2
+                    sd += [comparator + source, comparator + "x_p"]
+                strips.append(Strip("p", "lvt", w, l, sd, gates))
+        half = [dummy("p", "lvt", w, l, "vdda")] + strips
         rows.append(mirrored_row("p", "vdda", half, [Tap("p", "vdda", w)], taps=False))
     report_centroids()
     return rows
