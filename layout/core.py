@@ -481,6 +481,7 @@ class Stack:
 SIDES = {}   # net: "left", "right" or "both", from a first placement
 
 
+# The top plates' trunks run on m4, where the residue nodes' tracks pass below them with m3 empty
 TOP_PLATES = ("top_p", "top_n")
 RESIDUE_NODES = ("int1_p", "int1_n", "int2_p", "int2_n")
 
@@ -513,7 +514,8 @@ def slots_for(nets):
     plates = [slot for slot in split if slot[0] in TOP_PLATES]
     supply = [slot for slot in common if slot[0] in ("vdda", "vss")][:1]
     if plates and supply and any(slot[0] in RESIDUE_NODES for slot in split):
-        split = [slot for slot in split if slot not in plates] + supply + plates
+        rest = [slot for slot in split if slot not in plates]
+        split = plates + supply + rest if "vcm" in nets else rest + supply + plates
         common = [slot for slot in common if slot not in supply]
 
     # p nets outward, then their mirrors inward again, so that each crossing net's neighbours mirror its partner's
@@ -1007,7 +1009,7 @@ class Field:
         for net, pair in columns.items():
             for x in pair:
                 if x is not None:
-                    canvas.box("m3", x - TRUNK // 2, span[net][0], x + TRUNK // 2, span[net][1])
+                    canvas.box("m4" if net in TOP_PLATES else "m3", x - TRUNK // 2, span[net][0], x + TRUNK // 2, span[net][1])
         for channel in self.stack.channels:
             for index, slot in enumerate(channel.slots):
                 y = channel.slot_y(index)
@@ -1021,6 +1023,9 @@ class Field:
                         canvas.via1(pin.x, y)
                     for x in trunks:
                         canvas.via2(x, y)
+                        if net in TOP_PLATES:
+                            canvas.box("m3", x - 200, y - 250, x + 200, y + 550)
+                            canvas.via3(x, y + 300)
         for net, x, y in self.stack.ties:
             column = columns[net][0 if x < 0 else 1]
             canvas.box("m2", min(x, column) - 300, y - TRACK // 2, max(x, column) + 300, y + TRACK // 2)
