@@ -714,6 +714,23 @@ The converter still leaves the model at large inputs on the redrawn core
    against 1.25 LSB rms and 34.51 uW in that sign-off run. The cause at large inputs is not found yet. Not
    fixed.
 
+The top plates' steps reached int2 through the routing
+   top_p coupled 11.19 fF to int2_p and 1.15 fF to int1_p, and top_n likewise to int2_n and
+   int1_n (extraction of commit dedbbea). The offset bench steps the top plates 37.5 ns before
+   the decision under test, int2 follows through that coupling, and the integrator's reset
+   switches have not restored it when the decision starts, so the memory of the last input
+   moved the fast trip point by 2.34 mV and the low-noise one by 0.31 mV at ss_cold (signoff
+   sim of offset, commit dedbbea). Most of it was the m2 tracks of top and int2, 0.2 um apart
+   for about 80 um in the first stage's gate channels and the integrator switches' channels.
+   A vdda or vss track now runs between them, each signal unit of the first stage has its own
+   diffusion, the top plates' trunks run on m4 so that the residue nodes' tracks pass below
+   them with m3 empty, and in the integrator switches' channels the top plates' track is
+   nearest the row, so that no int2 pin crosses it. top_p then couples 1.31 fF to int2_p and
+   1.13 fF to int1_p, equal on the n side (extraction of commit 9ff791f). What is left comes
+   mostly from the crossings of the top plates' gate contacts with the residue nodes' tracks
+   in the first stage, about 0.1 fF each, and from the contacts of the integrator's own
+   switches.
+
 Logic and co-simulation
 -----------------------
 
