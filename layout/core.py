@@ -1008,8 +1008,12 @@ class Field:
         canvas, span, columns = self.stack.canvas, self.span, self.columns.x
         for net, pair in columns.items():
             for x in pair:
-                if x is not None:
-                    canvas.box("m4" if net in TOP_PLATES else "m3", x - TRUNK // 2, span[net][0], x + TRUNK // 2, span[net][1])
+                if x is None:
+                    continue
+                if net in TOP_PLATES:
+                    canvas.box("m4", x - TRUNK // 2, span[net][0], x + TRUNK // 2, span[net][1] + 400)
+                else:
+                    canvas.box("m3", x - TRUNK // 2, span[net][0], x + TRUNK // 2, span[net][1])
         for channel in self.stack.channels:
             for index, slot in enumerate(channel.slots):
                 y = channel.slot_y(index)
