@@ -1,5 +1,6 @@
 # Core layout: comparator and integrator
 
+import itertools
 import math
 import re
 import sys
@@ -480,6 +481,10 @@ class Stack:
 SIDES = {}   # net: "left", "right" or "both", from a first placement
 
 
+# The top plates' trunks run on m4, where the residue nodes' tracks pass below them with m3 empty
+TOP_PLATES = ("top_p", "top_n")
+RESIDUE_NODES = ("int1_p", "int1_n", "int2_p", "int2_n")
+
 # Nets whose load sets the comparator's timing take the tracks nearest their rows
 NEAR = ("/ramp", "/ramp_ln", "/late_slow", "/late_x", "/timer", "/late", "/evaluate", "/run", "/run_b")
 
@@ -503,6 +508,15 @@ def slots_for(nets):
     # Keep evaluate off the tracks beside the latch outputs, whose overshoot above vdda its edge sets
     if any("/out_" in net for net in nets):
         common.sort(key=lambda slot: slot[0].endswith("/evaluate"))
+
+    # Put a supply track between the top plates' track and the residue nodes' tracks. Without it
+    # the top plates' steps reach int1 and int2 through 0.2 um of m2 side by side.
+    plates = [slot for slot in split if slot[0] in TOP_PLATES]
+    supply = [slot for slot in common if slot[0] in ("vdda", "vss")][:1]
+    if plates and supply and any(slot[0] in RESIDUE_NODES for slot in split):
+        rest = [slot for slot in split if slot not in plates]
+        split = plates + supply + rest if "vcm" in nets else rest + supply + plates
+        common = [slot for slot in common if slot not in supply]
 
     # p nets outward, then their mirrors inward again, so that each crossing net's neighbours mirror its partner's
     ordered = [[net] for net in crossing] + [[mirror(net)] for net in reversed(crossing) if mirror(net) in nets]
@@ -705,12 +719,19 @@ def pair_rows(place, comparator):
     w, l = widths.pop(), lengths.pop()
     rows = []
     for pattern in PAIR_ROWS:
-        sd, gates = [comparator + "x_p"], []
-        for code in pattern:
-            _, gate, source = PAIR_GROUPS[code]
-            gates += [gate + "_p"] * 2
-            sd += [comparator + source, comparator + "x_p"]
-        half = [dummy("p", "lvt", w, l, "vdda"), Strip("p", "lvt", w, l, sd, gates)]
+        # Give each signal unit its own diffusion. Its gates then sit 1.2 um from the 12x
+        # neighbours' with two x_p stripes between, instead of 0.36 um across one.
+        strips = []
+        for signal, run in itertools.groupby(pattern, key=lambda code: code == "s"):
+            codes = "".join(run)
+            for part in (codes if signal else [codes]):
+                sd, gates = [comparator + "x_p"], []
+                for code in part:
+                    _, gate, source = PAIR_GROUPS[code]
+                    gates += [gate + "_p"] * 2
+                    sd += [comparator + source, comparator + "x_p"]
+                strips.append(Strip("p", "lvt", w, l, sd, gates))
+        half = [dummy("p", "lvt", w, l, "vdda")] + strips
         rows.append(mirrored_row("p", "vdda", half, [Tap("p", "vdda", w)], taps=False))
     report_centroids()
     return rows
@@ -987,7 +1008,11 @@ class Field:
         canvas, span, columns = self.stack.canvas, self.span, self.columns.x
         for net, pair in columns.items():
             for x in pair:
-                if x is not None:
+                if x is None:
+                    continue
+                if net in TOP_PLATES:
+                    canvas.box("m4", x - TRUNK // 2, span[net][0], x + TRUNK // 2, span[net][1] + 400)
+                else:
                     canvas.box("m3", x - TRUNK // 2, span[net][0], x + TRUNK // 2, span[net][1])
         for channel in self.stack.channels:
             for index, slot in enumerate(channel.slots):
@@ -1002,6 +1027,9 @@ class Field:
                         canvas.via1(pin.x, y)
                     for x in trunks:
                         canvas.via2(x, y)
+                        if net in TOP_PLATES:
+                            canvas.box("m3", x - 200, y - 250, x + 200, y + 550)
+                            canvas.via3(x, y + 300)
         for net, x, y in self.stack.ties:
             column = columns[net][0 if x < 0 else 1]
             canvas.box("m2", min(x, column) - 300, y - TRACK // 2, max(x, column) + 300, y + TRACK // 2)
