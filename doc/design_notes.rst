@@ -852,6 +852,34 @@ The latch outputs start above vdda and unequal
    extraction of commit 4cf63ed). The offset is gone; the swing above 1.98 V stays open as
    comparator_latch_swing.
 
+The trip point remembers a large previous decision
+   With the previous decision taken on +-100 mV, the low-noise trip point moves 0.117 mV at tt
+   and 0.313 mV at ss_cold, and the fast one 0.195 and 2.34 mV, against 0.1 mV; at ff_hot both
+   move 0.078 mV (offset deck on the extracted core in the CI run of commit f4b7442). The node
+   that keeps it is int2. The extraction of commit 4a25acd couples top_p to int2_p and top_n to
+   int2_n by 9.27 fF each (int1 by 1.14 fF), so the deck's step of the top plates from
+   +-50 mV to the test input, 37.5 ns before the second decision, moves int2's difference by
+   about 0.18 mV, and the reset switches, whose time constant on C2 is about 25 ns at ss_cold,
+   leave part of it when the second decision starts. Weighted by b this is the memory.
+   Node voltages at 186 ns (copies of the deck at ss_cold, extracted, all nodes saved) differ
+   between the two previous decisions on int2 by 36 uV with the integrator held and by 178 uV
+   with it floating, and on no other differential node. With the four coupling capacitors set
+   to 1e-21 F in a copy of the extraction, the deck at ss_cold gave 0.039 mV fast (from 2.34)
+   and 0.117 mV low-noise (from 0.313). In the converter the same coupling adds about
+   9e-4 of every top-plate move to int2, a linear term that the fitted state matrix absorbs.
+   With the coupling removed, int2's difference at 186 ns still depends on the previous
+   decision by 14 uV, the part of the first stage's kick through the 12x fingers' overlap that
+   the reset switches drained while x stood high and had not given back 62.5 ns after x fell.
+   With the integrator floating (reset released at 40 ns) and the coupling in place, the deck
+   gave 12.3 mV fast and 2.27 mV low-noise, all of it the top plates' step through the
+   coupling, since reset had been released while the top plates stood at the first
+   decision's level.
+   Closed by cutting the coupling in the layout (see the "Core layout" entry on the top
+   plates' coupling to the residue nodes): top to int2 is now 1.31 fF a side, and the
+   offset bench reads memories of 0.039 mV fast and 0.078 mV low-noise at ss_cold, 0.039 and
+   0 mV at tt and 0.039 and 0.039 mV at ff_hot (signoff sim of offset, commits 9ff791f and
+   d60e391, extracted).
+
 Open failures
 -------------
 
@@ -893,28 +921,6 @@ The converter breaks down at ss_cold and ff_hot on the drawn core
    restoring them in the reset half without a path through the fingers. It changes the first
    stage's topology and has not been made.
 
-The trip point remembers a large previous decision
-   With the previous decision taken on +-100 mV, the low-noise trip point moves 0.117 mV at tt
-   and 0.313 mV at ss_cold, and the fast one 0.195 and 2.34 mV, against 0.1 mV; at ff_hot both
-   move 0.078 mV (offset deck on the extracted core in the CI run of commit f4b7442). The node
-   that keeps it is int2. The extraction of commit 4a25acd couples top_p to int2_p and top_n to
-   int2_n by 9.27 fF each (int1 by 1.14 fF), so the deck's step of the top plates from
-   +-50 mV to the test input, 37.5 ns before the second decision, moves int2's difference by
-   about 0.18 mV, and the reset switches, whose time constant on C2 is about 25 ns at ss_cold,
-   leave part of it when the second decision starts. Weighted by b this is the memory.
-   Node voltages at 186 ns (copies of the deck at ss_cold, extracted, all nodes saved) differ
-   between the two previous decisions on int2 by 36 uV with the integrator held and by 178 uV
-   with it floating, and on no other differential node. With the four coupling capacitors set
-   to 1e-21 F in a copy of the extraction, the deck at ss_cold gave 0.039 mV fast (from 2.34)
-   and 0.117 mV low-noise (from 0.313). In the converter the same coupling adds about
-   9e-4 of every top-plate move to int2, a linear term that the fitted state matrix absorbs.
-   With the coupling removed, int2's difference at 186 ns still depends on the previous
-   decision by 14 uV, the part of the first stage's kick through the 12x fingers' overlap that
-   the reset switches drained while x stood high and had not given back 62.5 ns after x fell.
-   With the integrator floating (reset released at 40 ns) and the coupling in place, the deck
-   gave 12.3 mV fast and 2.27 mV low-noise, all of it the top plates' step through the
-   coupling, since reset had been released while the top plates stood at the first
-   decision's level.
 
 The timer ramp swings beyond both rails
    The ramp's long nfet has about 34 fF of gate against a ramp node of about 10 fF. When the

@@ -309,9 +309,12 @@ about 33 CPU minutes). Rows W are cases found while the V rows were worked on. U
        int2, and the reset switches (about 25 ns on C2 at ss_cold) have not restored it when
        the decision starts. With that coupling nulled in a copy of the extraction the
        memory at ss_cold fell to 0.039 mV fast and 0.117 mV low-noise (design notes, "The trip
-       point remembers a large previous decision"). The coupling is not cut yet.
-     - Rows comparator_memory and comparator_memory_fast (offset bench); listed in
-       signoff/pending.
+       point remembers a large previous decision"). Shield tracks beside the top plates'
+       tracks, a diffusion of its own for each signal unit and top trunks on m4 bring the
+       coupling to 1.31 fF (commit 924457c); the memories then read 0.039 and 0.078 mV at
+       ss_cold, 0.039 and 0 mV at tt and 0.039 and 0.039 mV at ff_hot (fast and low-noise,
+       signoff sim of offset, commits 9ff791f and d60e391, extracted), against 0.1 mV.
+     - Rows comparator_memory and comparator_memory_fast (offset bench).
    * - F11
      - The comparator's offset was never reported.
      - low

@@ -10,9 +10,9 @@ Procedure", Sections II-A to II-D.
 Every block is on transistors. The core (comparator, integrator switches, C1 and C2) is drawn
 by a script, passes DRC and LVS, and every bench simulates its capacitance extraction; the
 sampler, the array and the wiring between blocks are schematics with junction areas and
-estimated wire loads. On the drawn core the converter works at typical only: at ss_cold and
-ff_hot it breaks down, and several comparator rows are missed (see Results and
-signoff/pending).
+estimated wire loads. On the drawn core the converter follows its model at typical, and at
+ss_cold and ff_hot up to about 600 and 750 mV of input, above which it breaks down (see Results
+and signoff/pending).
 
 ```
  vinp ─1k─┬─► bootstrap_switch ─┐ top_p ┌───────────── core ──────────────────┐
@@ -33,46 +33,50 @@ pairs are switched off, and the converter is a plain 9-bit SAR.
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 4a25acd (`signoff run` of
-signoff/core.toml and signoff/moistureadc.toml in the working tree), with the core simulated
-from its extracted layout (capacitance only) and the other blocks from their schematics, except
-where a figure says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
+Figures come from the sign-off run of commit 4a25acd (`signoff run` of signoff/core.toml and
+signoff/moistureadc.toml in the working tree), except rows marked (r), which come from
+`signoff sim` runs of the redrawn core: convert at commits 2786ad3 (tt) and 80537e5 (ss_cold,
+ff_hot), model at f72c3c9 and 80537e5, decision and testmode at dedbbea (decision at ff_hot at
+2786ad3), noise at 41f1afd, core_decision at 9ff791f. The core is simulated from its extracted
+layout (capacitance only) and the other blocks from their schematics, except where a figure
+says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
 and C), ff_hot (ff, 1.98 V, 125 C, low R and C). Noise figures are .noise estimates of the
 clocked comparator, at 1.62 V and 125 C for each process corner.
 
 | row | bench figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_tt, function | convert.code_error_lsb (LSB rms against the model) | at most 1.5 | 1.25 | 113.8 | 233.8 | missed at ss_cold and ff_hot, pending |
-| power | convert.power_uw (vdda, vref, vcm; logic excluded) | at most 20 uW at tt | 34.51 | (25.05) | (65.56) | missed, pending |
+| function_tt, function (r) | convert.code_error_lsb (LSB rms against the model) | at most 1.5 | 0.61 | 110.75 | 108.28 | missed at ss_cold and ff_hot, pending |
+| power (r) | convert.power_uw (vdda, vref, vcm; logic excluded) | at most 20 uW at tt | 36.38 | (26.92) | | missed, pending |
 | full_scale_span | convert.span_v (V) | at least 1.2 | 1.2677 | 1.2732 | 1.2611 | met |
-| test_mode_linearity | testmode.inl_lsb (LSB, with noise-reachable codes) | at most 1 | 0.632 | 0.705 | 0.302 | met |
+| test_mode_linearity (r at tt, ss_cold) | testmode.inl_lsb (LSB, with noise-reachable codes) | at most 1 | 0.7597 | 0.7524 | 0.302 | met |
 | ntf_zero_low, ntf_zero_high | model.zero_low, zero_high | 0.70 to 0.80 | 0.7463, 0.7755 | 0.7432, 0.7755 | 0.7434, 0.7845 | met |
 | ntf_zeros_real | model.zero_imag (discriminant printed) | at most 0 | 0 (8.5e-4) | 0 (1.04e-3) | 0 (1.69e-3) | met |
 | ntf_zero_*_mismatch | model.zero_low, zero_high, 10 seeded samples at tt | 0.70 to 0.80 | 0.7459 to 0.7763 | | | met |
 | ntf_zeros_real_mismatch | model.zero_imag, 10 seeded samples at tt | at most 0 | 0 (discriminant 7.1e-4 to 9.2e-4) | | | met |
-| comparator_noise | noise.noise_uv, low-noise setting (uV rms, estimate) | at most 300 | 388.6 | 368.4 | 431.0 | missed, pending |
-| (printed) | noise.noise_fast_uv, fast setting (estimate) | | 1011 | 1029 | 950 | |
-| (printed) | noise.noise_test_uv, test setting (estimate) | | 170.1 | 161.9 | 174.8 | |
-| comparator_decision | decision.delay_ns, 0.5 mV, worst setting | at most 25 | 18.58 | 25.09 | no decision | missed, pending |
-| decision_ss_hot, decision_ff_low_supply | decision.delay_ns at ss and ff, 1.62 V, 125 C | at most 25 | | no decision | 23.80 | first missed, pending |
+| comparator_noise (r) | noise.noise_uv, low-noise setting (uV rms, estimate) | at most 300 | 415.4 | (368.4, earlier method) | 467.1 | missed, pending |
+| (printed, r) | noise.noise_fast_uv, fast setting (estimate) | | 1593.5 | | 1589.8 | |
+| (printed, r) | noise.noise_test_uv, test setting (estimate) | | 250.5 | | 267.0 | |
+| comparator_decision (r) | decision.delay_ns, 0.5 mV, worst setting | at most 25 | 17.83 | 24.885 | 16.13 | met |
+| decision_ss_hot, decision_ff_low_supply (r) | decision.delay_ns at ss and ff, 1.62 V, 125 C | at most 25 | | 30.65 | 23.34 | first missed, pending |
 | decision_outputs_hold | decision.reset_moves | at most 0 | 0 | 0 | 0 | met |
-| weight_ratio_a, weight_ratio_b | model.a_ratio, b_ratio (fast over low-noise) | 0.85 to 1.15 | 1.31, 1.70 | 1.33, 1.78 | 1.23, 1.53 | missed, pending |
+| weight_ratio_a, weight_ratio_b (r) | model.a_ratio, b_ratio (fast over low-noise) | 0.85 to 1.15 | 0.939, 0.990 | 0.962, 1.011 | 0.986, 0.990 | met |
 | bootstrap_terminal_margin | bootstrap.margin_mv (schematic) | at least 0 | 33.5 | 27.4 | -146.2 (25.3 at 1.8 V) | missed at 1.98 V, pending |
 | array_binary | array.step_ratio_error_pct (schematic) | at most 3 | 0.77 | 0.67 | 0.90 | met |
-| core_decision | core_decision.delay_ns, core alone (signoff/core.toml) | at most 25 | 18.58 | 25.09 | no decision | missed, pending |
+| core_decision (r) | core_decision.delay_ns, core alone (signoff/core.toml) | at most 25 | 17.83 | 24.83 | 16.08 | met |
 | sndr, sndr_stretch | model.sndr_db | at least 70 | | | | not built yet, pending |
 | logic_bench, logic_reset, logic_*_slack, logic_routing | logic and flow benches | | | | | not built yet, pending |
 
-The comparator's input offset, from the offset deck (trip point by bisection, no trim) on 10
+The comparator's input offset, from the offset bench (trip point by bisection, no trim) on 10
 seeded mismatch samples at tt, extracted core: in the low-noise setting the seven samples that
 the deck could resolve give a mean of -1.0 mV and a sigma of 16.4 mV, and in the fast setting
 -3.3 mV and 24.8 mV; on samples 4, 7 and 8 the fast trip point lies beyond the deck's 80 mV
 range. Without mismatch the offset is +0.47 mV (low noise) and +0.55 mV (fast) at tt, the
-drawn core's systematic offset. The rows offset_setting_difference (4.2 to 11.9 mV against
-2.34), comparator_memory (0.117 mV at tt and 0.313 mV at ss_cold against 0.1) and
-comparator_memory_fast (0.195 and 2.34 mV) are missed and pending. These offset figures come
-from the CI run of commit f4b7442 (extracted core), after the deck's search range was widened;
-every other figure above it repeated exactly. The drawn core measures core.area_um2 = 206,897
+drawn core's systematic offset then; on the redrawn core, with the latch outputs balanced, it is
++0.02 mV (low noise) and -0.27 mV (fast) at tt (signoff sim of offset, commit d60e391). The row
+offset_setting_difference (4.2 to 11.9 mV against 2.34) is missed and pending. These sample
+figures come from the CI run of commit f4b7442 (extracted core). comparator_memory and
+comparator_memory_fast now read 0 to 0.078 mV at the three corners against 0.1 (signoff sim of
+offset, commits 9ff791f and d60e391). The drawn core measures core.area_um2 = 206,897
 and core.wiring_fF = 6,550 (extraction of commit 4a25acd). Crossings of the specification's
 ranges, run once outside sign-off (`make crossings`), are recorded in doc/design_notes.rst. `.ci/run` on a clean
 clone took 61 minutes (commit f4b7442) and 79 minutes (commit 74a9ba7) on 8 cores and ended
