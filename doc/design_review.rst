@@ -555,3 +555,12 @@ deck took 38 to 39 s on the schematic and 76 to 82 s on the extraction, review r
 10 to 12 bisection steps a search when its range was widened to 80 mV (the trip points of 5 of
 the 10 samples lay beyond the old 20 mV range, which the deck had reported as offsets of 20 mV).
 The 30-minute aim is missed and listed in signoff/pending.
+
+Since that run the offset search is a command bench that keeps one ngspice loaded, runs on KLU
+and starts each later search near an earlier trip point: 5.0 CPU minutes at tt, 6.8 at ss_cold
+and 4.9 at ff_hot, and 6.6 and 7.9 on samples 1 and 10 (signoff sim of offset, commit 8325b34).
+The convert bench characterises its corner while its converter runs (12.8 minutes of wall time
+and 17.2 CPU minutes at tt, commit 5ba09f7), and the testmode bench estimates its noise while
+its search runs (30.9 minutes of wall time at tt). The noise bench now runs each setting at both
+signs and takes 6.9 to 7.3 CPU minutes a corner (commit 41f1afd). No whole run has been timed
+since these changes; testmode stays the critical path.

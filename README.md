@@ -37,7 +37,7 @@ Figures come from the sign-off run of commit 4a25acd (`signoff run` of signoff/c
 signoff/moistureadc.toml in the working tree), except rows marked (r), which come from
 `signoff sim` runs of the redrawn core: convert at commits 2786ad3 (tt) and 80537e5 (ss_cold,
 ff_hot), model at f72c3c9 and 80537e5, decision and testmode at dedbbea (decision at ff_hot at
-2786ad3), noise at 41f1afd, core_decision at 9ff791f. The core is simulated from its extracted
+e03e643), noise at 41f1afd, core_decision at 9ff791f. The core is simulated from its extracted
 layout (capacitance only) and the other blocks from their schematics, except where a figure
 says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
 and C), ff_hot (ff, 1.98 V, 125 C, low R and C). Noise figures are .noise estimates of the
@@ -56,8 +56,8 @@ clocked comparator, at 1.62 V and 125 C for each process corner.
 | comparator_noise (r) | noise.noise_uv, low-noise setting (uV rms, estimate) | at most 300 | 415.4 | (368.4, earlier method) | 467.1 | missed, pending |
 | (printed, r) | noise.noise_fast_uv, fast setting (estimate) | | 1593.5 | | 1589.8 | |
 | (printed, r) | noise.noise_test_uv, test setting (estimate) | | 250.5 | | 267.0 | |
-| comparator_decision (r) | decision.delay_ns, 0.5 mV, worst setting | at most 25 | 17.83 | 24.885 | 16.13 | met |
-| decision_ss_hot, decision_ff_low_supply (r) | decision.delay_ns at ss and ff, 1.62 V, 125 C | at most 25 | | 30.65 | 23.34 | first missed, pending |
+| comparator_decision (r) | decision.delay_ns, 0.5 mV, worst setting | at most 25 | 17.83 | 24.885 | 16.08 | met |
+| decision_ss_hot, decision_ff_low_supply (r) | decision.delay_ns at ss and ff, 1.62 V, 125 C | at most 25 | | 30.65 | 23.29 | first missed, pending |
 | decision_outputs_hold | decision.reset_moves | at most 0 | 0 | 0 | 0 | met |
 | weight_ratio_a, weight_ratio_b (r) | model.a_ratio, b_ratio (fast over low-noise) | 0.85 to 1.15 | 0.939, 0.990 | 0.962, 1.011 | 0.986, 0.990 | met |
 | bootstrap_terminal_margin | bootstrap.margin_mv (schematic) | at least 0 | 33.5 | 27.4 | -146.2 (25.3 at 1.8 V) | missed at 1.98 V, pending |
