@@ -37,7 +37,7 @@ Figures come from the sign-off run of commit 4a25acd (`signoff run` of signoff/c
 signoff/moistureadc.toml in the working tree), except rows marked (r), which come from
 `signoff sim` runs of the redrawn core: convert at commits 2786ad3 (tt) and 80537e5 (ss_cold,
 ff_hot), model at f72c3c9 and 80537e5, decision and testmode at dedbbea (decision at ff_hot at
-e03e643), noise at 41f1afd, core_decision at 9ff791f. The core is simulated from its extracted
+e03e643, testmode at ff_hot at d442a81), noise at 41f1afd, core_decision at 9ff791f. The core is simulated from its extracted
 layout (capacitance only) and the other blocks from their schematics, except where a figure
 says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
 and C), ff_hot (ff, 1.98 V, 125 C, low R and C). Noise figures are .noise estimates of the
@@ -48,7 +48,7 @@ clocked comparator, at 1.62 V and 125 C for each process corner.
 | function_tt, function (r) | convert.code_error_lsb (LSB rms against the model) | at most 1.5 | 0.61 | 110.75 | 108.28 | missed at ss_cold and ff_hot, pending |
 | power (r) | convert.power_uw (vdda, vref, vcm; logic excluded) | at most 20 uW at tt | 36.38 | (26.92) | | missed, pending |
 | full_scale_span | convert.span_v (V) | at least 1.2 | 1.2677 | 1.2732 | 1.2611 | met |
-| test_mode_linearity (r at tt, ss_cold) | testmode.inl_lsb (LSB, with noise-reachable codes) | at most 1 | 0.7597 | 0.7524 | 0.302 | met |
+| test_mode_linearity (r) | testmode.inl_lsb (LSB, with noise-reachable codes) | at most 1 | 0.7597 | 0.7524 | 0.854 | met |
 | ntf_zero_low, ntf_zero_high | model.zero_low, zero_high | 0.70 to 0.80 | 0.7463, 0.7755 | 0.7432, 0.7755 | 0.7434, 0.7845 | met |
 | ntf_zeros_real | model.zero_imag (discriminant printed) | at most 0 | 0 (8.5e-4) | 0 (1.04e-3) | 0 (1.69e-3) | met |
 | ntf_zero_*_mismatch | model.zero_low, zero_high, 10 seeded samples at tt | 0.70 to 0.80 | 0.7459 to 0.7763 | | | met |
