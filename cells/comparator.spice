@@ -205,6 +205,15 @@ XMsw_int2_11_ln cs12 gate_res_l tail tail sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0
 XMp_int2_11 x_p int2_p cs12 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 XMn_int2_11 x_n int2_n cs12 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 
+* Join the common sources through reset
+* A large input pulls the signal group's common source down through the finger on the lower
+* top plate, and it floats until the next decision. Joined to cs12 while clk is low, every
+* group starts each decision from one level, whatever the previous top plates were.
+XMjoin_sig_n cs1 evaluate_b cs12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMjoin_sig_p cs1 evaluate cs12 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMjoin_int1_n cs3 evaluate_b cs12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMjoin_int1_p cs3 evaluate cs12 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * Integrating nodes of the first stage
 * x is reset to vss. The low-noise capacitors sit on x_ln, which is clamped to vss while idle
 * and joins x through its switch in the low-noise setting.
