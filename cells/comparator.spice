@@ -208,11 +208,12 @@ XMn_int2_11 x_n int2_n cs12 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4
 * Join the common sources through reset
 * A large input pulls the signal group's common source down through the finger on the lower
 * top plate, and it floats until the next decision. Joined to cs12 while clk is low, every
-* group starts each decision from one level, whatever the previous top plates were.
-XMjoin_sig_n cs1 evaluate_b cs12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMjoin_sig_p cs1 evaluate cs12 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMjoin_int1_n cs3 evaluate_b cs12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMjoin_int1_p cs3 evaluate cs12 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* group starts each decision from one level, whatever the previous top plates were. The join
+* stays open in test mode, where cs3 and cs12 are never recharged. The gates pass about 0.9 V,
+* where a minimum transmission gate barely conducts at ss, -40 C, 1.62 V.
+Xjoin evaluate_b residue_on join_b vdda vss comparator_nand2 wn=0.42 wp=0.42
+XMjoin_sig cs1 join_b cs12 tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 25 kOhm at ss, -40 C, 1.62 V
+XMjoin_int1 cs3 join_b cs12 tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Integrating nodes of the first stage
 * x is reset to vss. The low-noise capacitors sit on x_ln, which is clamped to vss while idle

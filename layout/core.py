@@ -819,6 +819,8 @@ def build(devices):
         seen[group] += 1
         if code == "s":
             fast = fast[:-1] + place.strips(c + r"xmsw_test_[01]") + fast[-1:] + place.strips(c + r"xmsw_test_[23]")
+    # The common sources' joins at the ends of the low-noise row
+    slow = place.strips(c + "xmjoin_sig") + slow + place.strips(c + "xmjoin_int1")
     stack.add([plain_row("p", c + "tail", fast), plain_row("p", c + "tail", slow)])
 
     # Place the first stage in its rings
@@ -863,7 +865,7 @@ def build(devices):
     stack.add([Row("mixed", None, nfets + pfets + capacitors(c + "ramp_ln"))])
 
     # Place the residue setting and the tail gating logic
-    names = ["xres1", "xres2", "xgate_f", "xgate_res_f", "xgate_l", "xgate_res_l", "xgate_test", "xgate2_f", "xgate2_l"]
+    names = ["xres1", "xres2", "xjoin", "xgate_f", "xgate_res_f", "xgate_l", "xgate_res_l", "xgate_test", "xgate2_f", "xgate2_l"]
     stack.add([plain_row("n", "vss", gates(names, "n")), plain_row("p", "vdda", gates(names, "p"))])
 
     arrays = defaultdict(list)
