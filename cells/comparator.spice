@@ -131,7 +131,7 @@ XMtail_ln_21 vss tail_ln vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8
 * ratio 1 : 3 : 12 in both. The fingers are wide for gm/Id near 13 at 125 C in the low-noise
 * setting, and their n-wells sit on vdda, which raises the pfet's threshold at ff and 125 C
 * so that x can swing further before the fingers leave saturation.
-XMsw_sig_0 cs1 gate_f_b tail tail sky130_fd_pr__pfet_01v8_hvt w=0.46 l=1 ad=0.1334 as=0.1334 pd=1.5 ps=1.5 $ fast tail, about 6 uA a unit at tt, wider for the drawn cs1 (44 fF of wiring against 25 fF a unit on cs12)
+XMsw_sig_0 cs1 gate_f_b tail tail sky130_fd_pr__pfet_01v8_hvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast tail, about 6 uA a unit at tt, wider for the drawn cs1 (44 fF of wiring against 25 fF a unit on cs12), which starts each decision at cs12's level
 XMsw_sig_0_ln cs1 gate_l_b tail tail sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low-noise tail, about 60 uA a unit at tt
 XMp_sig_0 x_p top_p cs1 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 XMn_sig_0 x_n top_n cs1 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
@@ -205,15 +205,14 @@ XMsw_int2_11_ln cs12 gate_res_l tail tail sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0
 XMp_int2_11 x_p int2_p cs12 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 XMn_int2_11 x_n int2_n cs12 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 
-* Join the common sources through reset
-* A large input pulls the signal group's common source down through the finger on the lower
-* top plate, and it floats until the next decision. Joined to cs12 while clk is low, every
-* group starts each decision from one level, whatever the previous top plates were. The join
-* stays open in test mode, where cs3 and cs12 are never recharged. The gates pass about 0.9 V,
-* where a minimum transmission gate barely conducts at ss, -40 C, 1.62 V.
+* Join the signal group's common source to cs12 through reset
+* A large input pulls cs1 down through the finger on the lower top plate, and it floats until
+* the next decision. Joined to cs12 while clk is low, it starts each decision from the residue
+* groups' level, whatever the previous top plates were. cs3 is left alone, since int1 stays
+* near vcm. The join stays open in test mode, where cs12 is never recharged. The gate passes
+* about 0.9 V, where a minimum transmission gate barely conducts at ss, -40 C, 1.62 V.
 Xjoin evaluate_b residue_on join_b vdda vss comparator_nand2 wn=0.42 wp=0.42
-XMjoin_sig cs1 join_b cs12 tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 25 kOhm at ss, -40 C, 1.62 V
-XMjoin_int1 cs3 join_b cs12 tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMjoin cs1 join_b cs12 tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 25 kOhm at ss, -40 C, 1.62 V
 
 * Integrating nodes of the first stage
 * x is reset to vss. The low-noise capacitors sit on x_ln, which is clamped to vss while idle

@@ -819,8 +819,8 @@ def build(devices):
         seen[group] += 1
         if code == "s":
             fast = fast[:-1] + place.strips(c + r"xmsw_test_[01]") + fast[-1:] + place.strips(c + r"xmsw_test_[23]")
-    # The common sources' joins at the ends of the low-noise row
-    slow = place.strips(c + "xmjoin_sig") + slow + place.strips(c + "xmjoin_int1")
+    # The signal group's join at the end of the low-noise row
+    slow = place.strips(c + "xmjoin") + slow
     stack.add([plain_row("p", c + "tail", fast), plain_row("p", c + "tail", slow)])
 
     # Place the first stage in its rings
