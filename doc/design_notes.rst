@@ -880,11 +880,6 @@ The trip point remembers a large previous decision
    0 mV at tt and 0.039 and 0.039 mV at ff_hot (signoff sim of offset, commits 9ff791f and
    d60e391, extracted).
 
-Open failures
--------------
-
-These are measured misses without a fix yet; each stands in signoff/pending with its figure.
-
 The converter breaks down at ss_cold and ff_hot on the drawn core
    The convert bench reads 1.25 LSB rms at tt but 113.8 LSB rms at ss_cold, where the codes
    follow the model for nine frames and then run to the rails, and 233.8 LSB rms at ff_hot
@@ -918,9 +913,47 @@ The converter breaks down at ss_cold and ff_hot on the drawn core
    Below about 600 mV the starting top plate lies close enough to vcm that cs1 is not pulled
    below the level of the next decisions. A fix needs cs1, cs3 and cs12 to start each
    decision from the same level whatever the previous top plates were, for example by
-   restoring them in the reset half without a path through the fingers. It changes the first
-   stage's topology and has not been made.
+   restoring them in the reset half without a path through the fingers.
+   Closed by a pfet that joins cs1 to cs12 while clk_cmp is low, so that the signal group
+   starts every decision from the residue groups' level (see the next three entries for how
+   it was sized). With it the same deck at ss_cold follows its input in every decision and
+   every frame repeats, and so does a copy at ff_hot (extraction of commit e2d3270 with the
+   join added by hand). The convert bench on the drawn join reads CONVERT_FIGURES.
 
+A minimum transmission gate could not join the common sources at ss_cold
+   The first join was a minimum transmission gate from cs1 to cs12 and another from cs3 to
+   cs12. At ss, -40 C, 1.62 V the nodes sit near 0.9 V, where the nfet is off and the pfet
+   barely on: 23 nA at 30 mV across a 0.42 um pfet, about 1.3 MOhm, against about 200 fF on
+   cs1 (operating point of the kit's devices). In the deck with 750 mV held, cs1 still started
+   decision 2 0.16 V below cs12. An lvt pfet 1 um wide and 0.35 um long passes 1.27 uA there
+   (about 25 kOhm), and the three sources then start within 1 mV of each other (same deck,
+   extraction of commit e2d3270 with the join added by hand).
+
+The join cut the first stage's gain in test mode
+   In test mode the residue pairs' tail switches stay off, so cs3 and cs12 are never
+   recharged, and each reset shared their low level into cs1. x_p - x_n fell by 9 to 22 % at
+   ss_cold with 1.08 V held (copy of the converter's deck in test mode, extracted core with the
+   join added by hand). The join's gate is now a NAND of evaluate_b and residue_on, so it stays
+   open in test mode.
+
+The common starting level weakened the signal group's fast integration
+   With cs1 joined to cs12 the signal group no longer starts from a level of its own, and its
+   source carries more capacitance a unit than cs12 (the wiring of "The signal unit still
+   carried the most wiring a unit"). With both sources cs1 and cs3 joined to cs12, the model
+   bench read a_ratio 1.135 and b_ratio 1.208 at ss_cold against 1.15 (signoff sim of model,
+   commit 3298e68, extracted). Widening the signal group's fast switch from 0.46 to 0.50 um and
+   the first residue group's from 0.45 to 0.46 um gave 1.029 and 1.071 at ss_cold, 1.039 and
+   1.087 at tt, but merged the zeros at ff_hot into 0.7632 +- 0.0047j (discriminant
+   -9.0e-5; signoff sim of model on that change, never committed). With cs3 left unjoined and its switches back at 0.45 um, the bench reads a_ratio
+   1.040, 1.048 and 0.977, b_ratio 1.071, 1.089 and 0.972 at ss_cold, tt and ff_hot, with real
+   zeros at all three (discriminants 8.9e-4, 6.9e-4 and 2.3e-4; signoff sim of model, commit
+   a383881, extracted). Which of the two changes merged the zeros was not separated. The
+   discriminant at ff_hot is the smallest of the three corners.
+
+Open failures
+-------------
+
+These are measured misses without a fix yet; each stands in signoff/pending with its figure.
 
 The timer ramp swings beyond both rails
    The ramp's long nfet has about 34 fF of gate against a ramp node of about 10 fF. When the

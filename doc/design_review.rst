@@ -192,7 +192,7 @@ Rows F are the cases that the review of the first cut found by reading its netli
 running benches at corners and at crossings of the specification's ranges. Rows V are the
 findings of the review of the single-path comparator and the drawn core, which copied the
 core_decision deck with more nodes saved and nulled parts of the extraction (commit 374e4da,
-about 33 CPU minutes). Rows W are cases found while the V rows were worked on. Unless stated otherwise, figures come from the sign-off run of commit
+about 33 CPU minutes). Rows W are cases found while the V rows were worked on. Rows J are the findings of the review of the join of the common sources, made before it was drawn, on copies of the converter's deck with a held input and on the offset and model benches, run by hand with the join added to the extraction of commit e2d3270 (about 52 CPU minutes). Unless stated otherwise, figures come from the sign-off run of commit
 4a25acd (``signoff run`` of both configurations, every bench on the extracted core).
 
 .. list-table::
@@ -469,11 +469,12 @@ about 33 CPU minutes). Rows W are cases found while the V rows were worked on. U
        With 103 mV on the top plates x_p and x_n stood 0.85 mV apart, and int1 weighted by a
        set the decision.
      - high
-     - None yet. The common sources must start every decision from one level whatever the
-       previous top plates were, which changes the first stage's topology and needs its own
-       review. Found in a transient of the whole converter at ss_cold with 750 mV held at its
-       input (copy of the convert bench's deck, extraction of commit 80537e5, nodes saved).
-     - Row function; listed in signoff/pending.
+     - An lvt pfet joins cs1 to cs12 while clk_cmp is low, gated off in test mode, so the
+       signal group starts every decision from the residue groups' level. The change to the
+       first stage was reviewed before it was drawn (rows J1 to J4). Found in a transient of
+       the whole converter at ss_cold with 750 mV held at its input (copy of the convert
+       bench's deck, extraction of commit 80537e5, nodes saved).
+     - Rows function_tt and function (convert bench at the three corners).
    * - W3
      - With the offset gone, every decision at ss, 1.62 V, 125 C follows its input, but the
        low-noise decisions take 30.65 ns (fast 19.0, test 17.35).
@@ -481,6 +482,38 @@ about 33 CPU minutes). Rows W are cases found while the V rows were worked on. U
      - None yet; how the time divides between the timer, the second stage and the latch was
        not measured.
      - Row decision_ss_hot; listed in signoff/pending.
+   * - J1
+     - Review of the join (two minimum transmission gates, cs1 and cs3 to cs12, added by hand
+       to the extraction of commit e2d3270): at ss_cold with 750 and 884 mV held, cs1 still
+       starts decision 2 0.16 V below cs3 and cs12, since a minimum gate barely conducts at
+       0.9 V with 1.62 V and -40 C. Every decision still followed its input in these decks, at
+       all three corners.
+     - medium
+     - The join is an lvt pfet 1 um by 0.35 um (about 25 kOhm there); the sources then start
+       within 1 mV of each other in the same deck.
+     - Copies of the convert bench's deck with 750 mV held at ss_cold and ff_hot; rows
+       function_tt and function.
+   * - J2
+     - Review of the join: in test mode cs3 and cs12 are never recharged, so the join shares
+       their low level into cs1, and x_p - x_n falls by 9 to 22 % at ss_cold with 1.08 V held.
+     - medium
+     - The join's gate is a NAND of evaluate_b and residue_on, so it stays open in test mode.
+     - Row test_mode_linearity (testmode bench).
+   * - J3
+     - Review of the join: b_ratio moved from 1.019 to 1.082 at ss_cold (model bench run by
+       hand on the patched extraction). With the lvt joins on both sources, drawn, it read
+       1.208 against 1.15.
+     - medium
+     - cs3 is no longer joined and the signal group's fast switch is 0.50 um wide (see the
+       design notes' entry on the common starting level). The model bench reads b_ratio
+       1.071, 1.089 and 0.972 at ss_cold, tt and ff_hot, with real zeros.
+     - Rows weight_ratio_a, weight_ratio_b, ntf_zeros_real (model bench).
+   * - J4
+     - Review of the join: the hand-patched netlist carried no wire load for the join's nets.
+       Power and noise were not run in the review.
+     - low
+     - The join is drawn, so its wiring is in the extraction that every bench simulates.
+     - signoff/core.toml (drc, lvs); the whole sign-off.
 
 Run time
 --------
@@ -562,5 +595,11 @@ and 4.9 at ff_hot, and 6.6 and 7.9 on samples 1 and 10 (signoff sim of offset, c
 The convert bench characterises its corner while its converter runs (12.8 minutes of wall time
 and 17.2 CPU minutes at tt, commit 5ba09f7), and the testmode bench estimates its noise while
 its search runs (30.9 minutes of wall time at tt). The noise bench now runs each setting at both
-signs and takes 6.9 to 7.3 CPU minutes a corner (commit 41f1afd). No whole run has been timed
-since these changes; testmode stays the critical path.
+signs and takes 6.9 to 7.3 CPU minutes a corner (commit 41f1afd). The CI run of commit
+e2d3270 (.ci/run on a clean clone, 8 cores) took 2508 s, about 42 minutes, and passed;
+testmode stays the critical path at about 27 minutes of wall time a corner (two whole-staircase
+transients of about 13 and 14 minutes one after the other). A version that converts one probe
+at each end in its first pass and splits the later passes over two decks side by side took
+23.7 minutes of wall time and 40.6 CPU minutes at tt (signoff sim of testmode, branch commit
+003a70c, extracted, inl_lsb 0.7514); it was not run at ss_cold or ff_hot and is not part of
+the bench. The 30-minute aim is still missed.

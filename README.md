@@ -10,9 +10,8 @@ Procedure", Sections II-A to II-D.
 Every block is on transistors. The core (comparator, integrator switches, C1 and C2) is drawn
 by a script, passes DRC and LVS, and every bench simulates its capacitance extraction; the
 sampler, the array and the wiring between blocks are schematics with junction areas and
-estimated wire loads. On the drawn core the converter follows its model at typical, and at
-ss_cold and ff_hot up to about 600 and 750 mV of input, above which it breaks down (see Results
-and signoff/pending).
+estimated wire loads. On the drawn core the converter follows its model at all three corners
+(see Results and signoff/pending).
 
 ```
  vinp ─1k─┬─► bootstrap_switch ─┐ top_p ┌───────────── core ──────────────────┐
@@ -35,9 +34,9 @@ pairs are switched off, and the converter is a plain 9-bit SAR.
 
 Figures come from the sign-off run of commit 4a25acd (`signoff run` of signoff/core.toml and
 signoff/moistureadc.toml in the working tree), except rows marked (r), which come from
-`signoff sim` runs of the redrawn core: convert at commits 2786ad3 (tt) and 80537e5 (ss_cold,
-ff_hot), model at f72c3c9 and 80537e5, decision and testmode at dedbbea (decision at ff_hot at
-e03e643, testmode at ff_hot at d442a81), noise at 41f1afd, core_decision at 9ff791f. The core is simulated from its extracted
+`signoff sim` runs of the redrawn core: convert, model, core_decision and decision at ss_cold at
+commit a383881 (the common sources joined through reset), decision and testmode at dedbbea
+(decision at ff_hot at e03e643, testmode at ff_hot at d442a81), noise at 41f1afd. The core is simulated from its extracted
 layout (capacitance only) and the other blocks from their schematics, except where a figure
 says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
 and C), ff_hot (ff, 1.98 V, 125 C, low R and C). Noise figures are .noise estimates of the
@@ -45,24 +44,24 @@ clocked comparator, at 1.62 V and 125 C for each process corner.
 
 | row | bench figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_tt, function (r) | convert.code_error_lsb (LSB rms against the model) | at most 1.5 | 0.61 | 110.75 | 108.28 | missed at ss_cold and ff_hot, pending |
-| power (r) | convert.power_uw (vdda, vref, vcm; logic excluded) | at most 20 uW at tt | 36.38 | (26.92) | | missed, pending |
+| function_tt, function (r) | convert.code_error_lsb (LSB rms against the model) | at most 1.5 | 0.866 | 0.75 | 0.559 | met |
+| power (r) | convert.power_uw (vdda, vref, vcm; logic excluded) | at most 20 uW at tt | 39.79 | (29.77) | (73.19) | missed, pending |
 | full_scale_span | convert.span_v (V) | at least 1.2 | 1.2677 | 1.2732 | 1.2611 | met |
 | test_mode_linearity (r) | testmode.inl_lsb (LSB, with noise-reachable codes) | at most 1 | 0.7597 | 0.7524 | 0.854 | met |
-| ntf_zero_low, ntf_zero_high | model.zero_low, zero_high | 0.70 to 0.80 | 0.7463, 0.7755 | 0.7432, 0.7755 | 0.7434, 0.7845 | met |
-| ntf_zeros_real | model.zero_imag (discriminant printed) | at most 0 | 0 (8.5e-4) | 0 (1.04e-3) | 0 (1.69e-3) | met |
+| ntf_zero_low, ntf_zero_high (r) | model.zero_low, zero_high | 0.70 to 0.80 | 0.7479, 0.7741 | 0.7445, 0.7744 | 0.7556, 0.7709 | met |
+| ntf_zeros_real (r) | model.zero_imag (discriminant printed) | at most 0 | 0 (6.9e-4) | 0 (8.9e-4) | 0 (2.3e-4) | met |
 | ntf_zero_*_mismatch | model.zero_low, zero_high, 10 seeded samples at tt | 0.70 to 0.80 | 0.7459 to 0.7763 | | | met |
 | ntf_zeros_real_mismatch | model.zero_imag, 10 seeded samples at tt | at most 0 | 0 (discriminant 7.1e-4 to 9.2e-4) | | | met |
 | comparator_noise (r) | noise.noise_uv, low-noise setting (uV rms, estimate) | at most 300 | 415.4 | (368.4, earlier method) | 467.1 | missed, pending |
 | (printed, r) | noise.noise_fast_uv, fast setting (estimate) | | 1593.5 | | 1589.8 | |
 | (printed, r) | noise.noise_test_uv, test setting (estimate) | | 250.5 | | 267.0 | |
-| comparator_decision (r) | decision.delay_ns, 0.5 mV, worst setting | at most 25 | 17.83 | 24.885 | 16.08 | met |
-| decision_ss_hot, decision_ff_low_supply (r) | decision.delay_ns at ss and ff, 1.62 V, 125 C | at most 25 | | 30.65 | 23.29 | first missed, pending |
+| comparator_decision (r) | decision.delay_ns, 0.5 mV, worst setting | at most 25 | 17.83 | 24.884 | 16.08 | met |
+| decision_ss_hot, decision_ff_low_supply (r) | decision.delay_ns at ss and ff, 1.62 V, 125 C | at most 25 | | 30.7 | 23.29 | first missed, pending |
 | decision_outputs_hold | decision.reset_moves | at most 0 | 0 | 0 | 0 | met |
-| weight_ratio_a, weight_ratio_b (r) | model.a_ratio, b_ratio (fast over low-noise) | 0.85 to 1.15 | 0.939, 0.990 | 0.962, 1.011 | 0.986, 0.990 | met |
+| weight_ratio_a, weight_ratio_b (r) | model.a_ratio, b_ratio (fast over low-noise) | 0.85 to 1.15 | 1.048, 1.089 | 1.040, 1.071 | 0.977, 0.972 | met |
 | bootstrap_terminal_margin | bootstrap.margin_mv (schematic) | at least 0 | 33.5 | 27.4 | -146.2 (25.3 at 1.8 V) | missed at 1.98 V, pending |
 | array_binary | array.step_ratio_error_pct (schematic) | at most 3 | 0.77 | 0.67 | 0.90 | met |
-| core_decision (r) | core_decision.delay_ns, core alone (signoff/core.toml) | at most 25 | 17.83 | 24.83 | 16.08 | met |
+| core_decision (r) | core_decision.delay_ns, core alone (signoff/core.toml) | at most 25 | 17.88 | 24.88 | 16.14 | met |
 | sndr, sndr_stretch | model.sndr_db | at least 70 | | | | not built yet, pending |
 | logic_bench, logic_reset, logic_*_slack, logic_routing | logic and flow benches | | | | | not built yet, pending |
 
@@ -76,8 +75,8 @@ drawn core's systematic offset then; on the redrawn core, with the latch outputs
 offset_setting_difference (4.2 to 11.9 mV against 2.34) is missed and pending. These sample
 figures come from the CI run of commit f4b7442 (extracted core). comparator_memory and
 comparator_memory_fast now read 0 to 0.078 mV at the three corners against 0.1 (signoff sim of
-offset, commits 9ff791f and d60e391). The drawn core measures core.area_um2 = 206,897
-and core.wiring_fF = 6,550 (extraction of commit 4a25acd). Crossings of the specification's
+offset, commits 9ff791f and d60e391). The drawn core measures core.area_um2 = 212,607
+and core.wiring_fF = 6,892 (extraction of commit a383881). Crossings of the specification's
 ranges, run once outside sign-off (`make crossings`), are recorded in doc/design_notes.rst. `.ci/run` on a clean
 clone took 61 minutes (commit f4b7442) and 79 minutes (commit 74a9ba7) on 8 cores and ended
 SIGNOFF OPEN; its longest runs
