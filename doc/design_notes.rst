@@ -918,7 +918,9 @@ The converter breaks down at ss_cold and ff_hot on the drawn core
    starts every decision from the residue groups' level (see the next three entries for how
    it was sized). With it the same deck at ss_cold follows its input in every decision and
    every frame repeats, and so does a copy at ff_hot (extraction of commit e2d3270 with the
-   join added by hand). The convert bench on the drawn join reads CONVERT_FIGURES.
+   join added by hand). The convert bench on the drawn join reads 0.866, 0.75 and 0.559 LSB rms at tt, ss_cold and
+   ff_hot against 1.5 (signoff sim of convert, commit a383881, extracted; the same figures in the
+   CI run of commit 87050a1), and the power at tt rose from 36.38 to 39.79 uW.
 
 A minimum transmission gate could not join the common sources at ss_cold
    The first join was a minimum transmission gate from cs1 to cs12 and another from cs3 to

@@ -602,4 +602,6 @@ transients of about 13 and 14 minutes one after the other). A version that conve
 at each end in its first pass and splits the later passes over two decks side by side took
 23.7 minutes of wall time and 40.6 CPU minutes at tt (signoff sim of testmode, branch commit
 003a70c, extracted, inl_lsb 0.7514); it was not run at ss_cold or ff_hot and is not part of
-the bench. The 30-minute aim is still missed.
+the bench. The CI run of commit 87050a1, with the common sources joined, took 66.5 minutes of
+wall time and 508 CPU minutes on 8 cores and passed (SIGNOFF PASS for the core, SIGNOFF OPEN
+for the converter); the ten offset samples finished last. The 30-minute aim is still missed.

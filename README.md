@@ -33,7 +33,7 @@ pairs are switched off, and the converter is a plain 9-bit SAR.
 ## Results
 
 Figures come from the sign-off run of commit 4a25acd (`signoff run` of signoff/core.toml and
-signoff/moistureadc.toml in the working tree), except rows marked (r), which come from
+signoff/moistureadc.toml in the working tree), except rows marked (c), which come from the CI run of commit 87050a1 (`.ci/run` on a clean clone), and rows marked (r), which come from
 `signoff sim` runs of the redrawn core: convert, model, core_decision and decision at ss_cold at
 commit a383881 (the common sources joined through reset), decision and testmode at dedbbea
 (decision at ff_hot at e03e643, testmode at ff_hot at d442a81), noise at 41f1afd. The core is simulated from its extracted
@@ -47,14 +47,14 @@ clocked comparator, at 1.62 V and 125 C for each process corner.
 | function_tt, function (r) | convert.code_error_lsb (LSB rms against the model) | at most 1.5 | 0.866 | 0.75 | 0.559 | met |
 | power (r) | convert.power_uw (vdda, vref, vcm; logic excluded) | at most 20 uW at tt | 39.79 | (29.77) | (73.19) | missed, pending |
 | full_scale_span | convert.span_v (V) | at least 1.2 | 1.2677 | 1.2732 | 1.2611 | met |
-| test_mode_linearity (r) | testmode.inl_lsb (LSB, with noise-reachable codes) | at most 1 | 0.7597 | 0.7524 | 0.854 | met |
+| test_mode_linearity (c) | testmode.inl_lsb (LSB, with noise-reachable codes) | at most 1 | 0.7544 | 0.8541 | 0.8501 | met |
 | ntf_zero_low, ntf_zero_high (r) | model.zero_low, zero_high | 0.70 to 0.80 | 0.7479, 0.7741 | 0.7445, 0.7744 | 0.7556, 0.7709 | met |
 | ntf_zeros_real (r) | model.zero_imag (discriminant printed) | at most 0 | 0 (6.9e-4) | 0 (8.9e-4) | 0 (2.3e-4) | met |
-| ntf_zero_*_mismatch | model.zero_low, zero_high, 10 seeded samples at tt | 0.70 to 0.80 | 0.7459 to 0.7763 | | | met |
-| ntf_zeros_real_mismatch | model.zero_imag, 10 seeded samples at tt | at most 0 | 0 (discriminant 7.1e-4 to 9.2e-4) | | | met |
-| comparator_noise (r) | noise.noise_uv, low-noise setting (uV rms, estimate) | at most 300 | 415.4 | (368.4, earlier method) | 467.1 | missed, pending |
-| (printed, r) | noise.noise_fast_uv, fast setting (estimate) | | 1593.5 | | 1589.8 | |
-| (printed, r) | noise.noise_test_uv, test setting (estimate) | | 250.5 | | 267.0 | |
+| ntf_zero_*_mismatch (c) | model.zero_low, zero_high, 10 seeded samples at tt | 0.70 to 0.80 | 0.7477 to 0.7743 | | | met |
+| ntf_zeros_real_mismatch (c) | model.zero_imag, 10 seeded samples at tt | at most 0 | 0 (discriminant 5.8e-4 to 7.1e-4) | | | met |
+| comparator_noise (c) | noise.noise_uv, low-noise setting (uV rms, estimate) | at most 300 | 414.71 | 387.14 | 461.39 | missed, pending |
+| (printed, c) | noise.noise_fast_uv, fast setting (estimate) | | 1386.35 | 1352.14 | 1395.90 | |
+| (printed, c) | noise.noise_test_uv, test setting (estimate) | | 306.07 | 282.27 | 319.93 | |
 | comparator_decision (r) | decision.delay_ns, 0.5 mV, worst setting | at most 25 | 17.83 | 24.884 | 16.08 | met |
 | decision_ss_hot, decision_ff_low_supply (r) | decision.delay_ns at ss and ff, 1.62 V, 125 C | at most 25 | | 30.7 | 23.29 | first missed, pending |
 | decision_outputs_hold | decision.reset_moves | at most 0 | 0 | 0 | 0 | met |
@@ -66,21 +66,18 @@ clocked comparator, at 1.62 V and 125 C for each process corner.
 | logic_bench, logic_reset, logic_*_slack, logic_routing | logic and flow benches | | | | | not built yet, pending |
 
 The comparator's input offset, from the offset bench (trip point by bisection, no trim) on 10
-seeded mismatch samples at tt, extracted core: in the low-noise setting the seven samples that
-the deck could resolve give a mean of -1.0 mV and a sigma of 16.4 mV, and in the fast setting
--3.3 mV and 24.8 mV; on samples 4, 7 and 8 the fast trip point lies beyond the deck's 80 mV
-range. Without mismatch the offset is +0.47 mV (low noise) and +0.55 mV (fast) at tt, the
-drawn core's systematic offset then; on the redrawn core, with the latch outputs balanced, it is
-+0.02 mV (low noise) and -0.27 mV (fast) at tt (signoff sim of offset, commit d60e391). The row
-offset_setting_difference (4.2 to 11.9 mV against 2.34) is missed and pending. These sample
-figures come from the CI run of commit f4b7442 (extracted core). comparator_memory and
-comparator_memory_fast now read 0 to 0.078 mV at the three corners against 0.1 (signoff sim of
-offset, commits 9ff791f and d60e391). The drawn core measures core.area_um2 = 212,607
+seeded mismatch samples at tt, extracted core: a mean of -4.78 mV and a sigma of 14.50 mV in
+the low-noise setting, and -3.47 mV and 15.06 mV in the fast setting; every sample's trip
+points lie inside the deck's 80 mV range. The two settings' offsets differ by 0.45 to 5.57 mV
+on one sample, and samples 1 (5.57 mV) and 3 (3.61 mV) miss the row offset_setting_difference
+(at most 2.34 mV), which is pending. Without mismatch the offset is +0.02 mV (low noise) and
+-0.27 mV (fast) at tt, and comparator_memory and comparator_memory_fast read 0 to 0.078 mV at
+the three corners against 0.1. These figures come from the CI run of commit 87050a1
+(.ci/run on a clean clone, extracted core). The drawn core measures core.area_um2 = 212,607
 and core.wiring_fF = 6,892 (extraction of commit a383881). Crossings of the specification's
 ranges, run once outside sign-off (`make crossings`), are recorded in doc/design_notes.rst. `.ci/run` on a clean
-clone took 61 minutes (commit f4b7442) and 79 minutes (commit 74a9ba7) on 8 cores and ended
-SIGNOFF OPEN; its longest runs
-are testmode (46 to 49 minutes a corner) and convert (32 to 36 minutes).
+clone of commit 87050a1 took 66.5 minutes of wall time and 508 CPU minutes on 8 cores, and ended
+SIGNOFF PASS for the core and SIGNOFF OPEN for the converter, against an aim of 30 minutes.
 
 Nothing here is signed off; `make check` ends with SIGNOFF OPEN while these misses stand in
 signoff/pending.
