@@ -787,7 +787,11 @@ array bench 23 to 29. The two decision crossings reachable from a sign-off corne
 the configuration (decision_ss_hot and decision_ff_low_supply). The decision misses come from
 the systematic offset and the low gain before the latch of the drawn core (see "Open
 failures"); the bootstrap's miss is the same as at ff_hot, where 1.98 V itself exceeds the
-kit's 1.95 V. Both passives crossings stand in signoff/pending.
+kit's 1.95 V. Both passives crossings stood in signoff/pending.
+
+On the drawn core with the common sources joined, the decision bench at ff_passives_high
+decides every input in 17.88 ns (met; ``signoff sim`` of signoff/crossings.toml, commit
+d7f1d10, extracted), so that crossing is closed; the other crossings were not rerun.
 
 Closed failures
 ---------------
