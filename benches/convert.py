@@ -15,12 +15,16 @@ from model import array, loop, statefit
 from . import characterise, converter, spice, stimulus
 
 FRAMES = 16
-TONE_HZ = 163 * 500e3 / 2**14
 TONE_DBFS = -1.0
 SUPPLIES = {"vvdda": "vdda", "vvref": "vref", "vvcm": "vcm"}
-
-
 FULL_SCALE = 1.2
+
+# Sweep the 16 samples across both peaks of the tone: half a period of 15.625 kHz spans 16
+# frames, and the tone crosses zero midway between samples 8 and 9, so the first and last
+# samples lie 84.4 degrees either side of it (0.995 of the amplitude).
+TONE_HZ = 500e3 / 32
+SAMPLE_DELAY = 2.5 * converter.CYCLE
+CROSSING = converter.FRAME_START + SAMPLE_DELAY + (FRAMES - 1) / 2 * converter.FRAME
 
 
 def sine(full_scale=FULL_SCALE):
@@ -29,7 +33,12 @@ def sine(full_scale=FULL_SCALE):
 
 
 def input_at(time, amplitude):
-    return amplitude * math.sin(2 * math.pi * TONE_HZ * time)
+    return amplitude * math.sin(2 * math.pi * TONE_HZ * (time - CROSSING))
+
+
+def phase_degrees():
+    """Phase of the deck's sine sources at time 0, for input_at's zero crossing."""
+    return math.degrees(-2 * math.pi * TONE_HZ * CROSSING)
 
 
 def rms_code_error(measured, modelled):
@@ -59,8 +68,9 @@ def converter_deck(env, amplitude, stop):
     vdd = env["vdd"]
     lines = [spice.preamble("whole converter, slow sine", env), stimulus.supplies(vdd), converter.logic(env["folder"])]
     # Sine input through 1 kOhm each side
-    lines.append(f"v_inp inp_drive 0 sin(0.6 {amplitude / 2:.9g} {TONE_HZ:.9g})\nr_inp inp_drive vinp 1k\n"
-                 f"v_inn inn_drive 0 sin(0.6 {-amplitude / 2:.9g} {TONE_HZ:.9g})\nr_inn inn_drive vinn 1k\n")
+    tone = f"{TONE_HZ:.9g} 0 0 {phase_degrees():.9g}"
+    lines.append(f"v_inp inp_drive 0 sin(0.6 {amplitude / 2:.9g} {tone})\nr_inp inp_drive vinp 1k\n"
+                 f"v_inn inn_drive 0 sin(0.6 {-amplitude / 2:.9g} {tone})\nr_inn inn_drive vinn 1k\n")
     lines.append(stimulus.adc_instance())
     measures = converter.frame_measures(FRAMES, vdd)
     measures.append(f"let window_start = sample_rise1")
@@ -82,7 +92,7 @@ def main():
     # Characterise while the converter runs: neither run reads the other
     with ThreadPoolExecutor(max_workers=1) as pool:
         characterised = pool.submit(characterise.parameters, env)
-        text = spice.run(converter_deck(env, amplitude, stop), env["folder"], "converter", minutes=50)
+        text = spice.run(converter_deck(env, amplitude, stop), env["folder"], "converter", minutes=90)
         model, constant, gains = characterised.result()
     alpha = model.steps[0] / (1.2 * array.IDEAL_WEIGHTS[0] / array.IDEAL_TOTAL)
     low, high, imag = statefit.zeros(model.matrix)

@@ -57,15 +57,16 @@ Xres2 residue_on test vdda vss comparator_inverter
 * Stop the tails once the latch has decided
 * The NAND reads the latch outputs directly, since its load is the same on both sides and in
 * every state at the start of a decision. The set-reset latch sits three inverters away, so that
-* its state-dependent load never reaches the latch.
+* its state-dependent load never reaches the latch. The first inverter is minimum; the next two
+* grow towards the set-reset latch, which takes about 0.3 ns off the decision at ss.
 Xrun1 evaluate out_p out_n run_b vdda vss comparator_nand3 wn=1.5 wp=1
 Xrun2 run_b run vdda vss comparator_inverter wn=2 wp=4
 Xbuf_p1 out_p set_p_b vdda vss comparator_inverter
-Xbuf_p2 set_p_b set_p vdda vss comparator_inverter
-Xbuf_p3 set_p set_p_d vdda vss comparator_inverter
+Xbuf_p2 set_p_b set_p vdda vss comparator_inverter wn=0.64 wp=1.28
+Xbuf_p3 set_p set_p_d vdda vss comparator_inverter wn=1 wp=2
 Xbuf_n1 out_n set_n_b vdda vss comparator_inverter
-Xbuf_n2 set_n_b set_n vdda vss comparator_inverter
-Xbuf_n3 set_n set_n_d vdda vss comparator_inverter
+Xbuf_n2 set_n_b set_n vdda vss comparator_inverter wn=0.64 wp=1.28
+Xbuf_n3 set_n set_n_d vdda vss comparator_inverter wn=1 wp=2
 
 * Time the integration of the first stage
 * The ramp falls from vdda through a long nfet from the start of evaluation. When it crosses the
@@ -84,7 +85,7 @@ XMramp_down ramp timer vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0
 XCramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
 XMramp_ln ramp ln_b ramp_ln vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMramp_ln_charge ramp_ln ln vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCramp_ln ramp_ln vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
+XCramp_ln ramp_ln vss sky130_fd_pr__cap_mim_m3_1 w=4.23 l=4.23 $ the low-noise window, between its noise and its decision time at ss, 1.62 V, 125 C
 
 * Gate the tails of both stages
 Xgate_f run ln_b late_x gate_f_b vdda vss comparator_nand3 wn=1.5 wp=1.5
@@ -131,7 +132,7 @@ XMtail_ln_21 vss tail_ln vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8
 * ratio 1 : 3 : 12 in both. The fingers are wide for gm/Id near 13 at 125 C in the low-noise
 * setting, and their n-wells sit on vdda, which raises the pfet's threshold at ff and 125 C
 * so that x can swing further before the fingers leave saturation.
-XMsw_sig_0 cs1 gate_f_b tail tail sky130_fd_pr__pfet_01v8_hvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ fast tail, about 6 uA a unit at tt, wider for the drawn cs1 (44 fF of wiring against 25 fF a unit on cs12), which starts each decision at cs12's level
+XMsw_sig_0 cs1 gate_f_b tail tail sky130_fd_pr__pfet_01v8_hvt w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 $ fast tail, about 6 uA a unit at tt, wider for the drawn cs1 (61 fF of wiring against 26 fF a unit on cs12)
 XMsw_sig_0_ln cs1 gate_l_b tail tail sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low-noise tail, about 60 uA a unit at tt
 XMp_sig_0 x_p top_p cs1 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 XMn_sig_0 x_n top_n cs1 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
@@ -205,14 +206,22 @@ XMsw_int2_11_ln cs12 gate_res_l tail tail sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0
 XMp_int2_11 x_p int2_p cs12 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 XMn_int2_11 x_n int2_n cs12 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 
-* Join the signal group's common source to cs12 through reset
+* Join the signal group's common source to cs12 through reset, and after late in the fast setting
 * A large input pulls cs1 down through the finger on the lower top plate, and it floats until
-* the next decision. Joined to cs12 while clk is low, it starts each decision from the residue
-* groups' level, whatever the previous top plates were. cs3 is left alone, since int1 stays
-* near vcm. The join stays open in test mode, where cs12 is never recharged. The gate passes
-* about 0.9 V, where a minimum transmission gate barely conducts at ss, -40 C, 1.62 V.
-Xjoin evaluate_b residue_on join_b vdda vss comparator_nand2 wn=0.42 wp=0.42
-XMjoin cs1 join_b cs12 tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 25 kOhm at ss, -40 C, 1.62 V
+* the next decision. Joined to cs12 through reset, it starts each decision from the residue
+* groups' level, whatever the previous top plates were. Once late has opened the tails, the
+* common sources still hold charge that goes on into x. A large input holds the lower top
+* plate's finger in triode, so cs1 rides on that side's x, and cs12 alone would lift the other
+* side faster and erase the lead (ff, 1.98 V, 125 C). Joined, cs12's charge reaches x mostly
+* through that finger, on the side that already leads. The fast setting takes the large inputs;
+* in the low-noise setting, whose residues are small, the join after late cut the first stage's
+* gain, so there it closes through reset alone. cs3 is left alone, since int1 stays near vcm.
+* The join stays open in test mode, where cs12 is never recharged. The gate passes about 0.9 V,
+* where a minimum transmission gate barely conducts at ss, -40 C, 1.62 V.
+Xjoin_ln ln_b evaluate_b join_ln vdda vss comparator_nor2 wn=0.42 wp=0.84 $ high while a low-noise decision runs
+Xjoin_en residue_off join_ln join_en vdda vss comparator_nor2 wn=1.5 wp=3 $ drives the long net down to the tail rows
+Xjoin join_en gate_res_f join_b vdda vss comparator_nand2 wn=0.84 wp=0.84 $ beside the tail rows; gate_res_f is high through reset and after late
+XMjoin cs1 join_b cs12 tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 6 kOhm at ss, -40 C, 1.62 V
 
 * Integrating nodes of the first stage
 * x is reset to vss. The low-noise capacitors sit on x_ln, which is clamped to vss while idle
@@ -284,7 +293,7 @@ XCe_ln_n e_ln_n vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * Hold the decision through reset
 * out_p falls first when top_p is above top_n.
-Xsr_p set_n_d cmp_n cmp_p vdda vss comparator_nor2 wn=1 wp=2
-Xsr_n set_p_d cmp_p cmp_n vdda vss comparator_nor2 wn=1 wp=2
+Xsr_p set_n_d cmp_n cmp_p vdda vss comparator_nor2 wn=2 wp=4 $ twice the minimum NOR: the later output rises through two pfets
+Xsr_n set_p_d cmp_p cmp_n vdda vss comparator_nor2 wn=2 wp=4
 
 .ends comparator

@@ -20,6 +20,7 @@ Stages
    * - first (x)
      - 16 units, one 60 um finger a side each, on three common sources (cs1, cs3, cs12) with one
        fast and one low-noise tail switch a unit, fed from a tail capacitor recharged in reset;
+       cs1 joined to cs12 through reset, and from late on in the fast setting;
        x reset to vss; n-wells on vdda
      - x_ln (9 MIM units of 20 um a side, 7.5 pF), the second tail bank (22 MOS capacitors),
        the stronger tail switches
@@ -36,7 +37,7 @@ Stages
      - e_ln (one MIM unit of 8 um a side)
    * - output
      - the latch outputs stop the tails through one NAND; a set-reset latch, three inverters
-       away, holds the decision through reset
+       away (a minimum one, then about twice the size a stage), holds the decision through reset
      -
 
 The first stage's gain from the signal pair to x is ``(gm/Id) x / 16`` at the moment the timer
@@ -44,6 +45,14 @@ freezes it, about 0.27 with x near 0.4 V: the 3x and 12x pairs carry 15/16 of th
 that charges x. x cannot swing much further at ff and 125 C, where the lvt fingers leave
 saturation near 0.5 V, so the second stage supplies the gain that keeps the latch's own noise
 and offset small at the signal pair.
+
+After late the tails are open, but the common sources still hold charge that goes on into x.
+With a large input the finger on the lower top plate is in triode, so cs1 follows that side's
+x. In the fast setting, which takes the large inputs, cs1 is then joined to cs12, and cs12's
+charge reaches x mostly through that finger, on the side that leads, instead of lifting both
+sides alike and erasing the lead. In the low-noise setting, whose residues are small, the join
+closes through reset alone: after late it lowered the first stage's gain there, and the noise
+with it.
 
 Test mode (residue_off high) opens the 3x and 12x tail switches and adds four fast switches to
 the signal pair's tail, so the first stage's gain is about 2.8 and the test setting's noise is

@@ -819,9 +819,11 @@ def build(devices):
         seen[group] += 1
         if code == "s":
             fast = fast[:-1] + place.strips(c + r"xmsw_test_[01]") + fast[-1:] + place.strips(c + r"xmsw_test_[23]")
-    # The signal group's join at the end of the low-noise row
+    # The signal group's join at the end of the low-noise row, its NAND in one row just below the
+    # tail rows, where gate_res_f already runs
     slow = place.strips(c + "xmjoin") + slow
-    stack.add([plain_row("p", c + "tail", fast), plain_row("p", c + "tail", slow)])
+    join = [Tap("n", "vss", 500)] + gates(["xjoin"], "n") + gates(["xjoin"], "p") + [Tap("p", "vdda", 500)]
+    stack.add([Row("mixed", None, join), plain_row("p", c + "tail", fast), plain_row("p", c + "tail", slow)])
 
     # Place the first stage in its rings
     stack.add(pair_rows(place, c), rings=[("vdda", "n"), ("vss", "p")])
@@ -865,7 +867,7 @@ def build(devices):
     stack.add([Row("mixed", None, nfets + pfets + capacitors(c + "ramp_ln"))])
 
     # Place the residue setting and the tail gating logic
-    names = ["xres1", "xres2", "xjoin", "xgate_f", "xgate_res_f", "xgate_l", "xgate_res_l", "xgate_test", "xgate2_f", "xgate2_l"]
+    names = ["xres1", "xres2", "xjoin_ln", "xjoin_en", "xgate_f", "xgate_res_f", "xgate_l", "xgate_res_l", "xgate_test", "xgate2_f", "xgate2_l"]
     stack.add([plain_row("n", "vss", gates(names, "n")), plain_row("p", "vdda", gates(names, "p"))])
 
     arrays = defaultdict(list)

@@ -1,5 +1,7 @@
 """Bench measurements: parsing, decoding, code error and power"""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -64,6 +66,24 @@ def test_mean_power_counts_delivered_power():
 def test_sine_amplitude_is_one_db_below_full_scale():
     assert convert.sine() == pytest.approx(1.2 * 0.891251, rel=1e-6)
     assert convert.sine(0.6) == pytest.approx(0.6 * 0.891251, rel=1e-6)
+
+
+def test_tone_sweeps_both_peaks_across_the_frames():
+    amplitude = convert.sine()
+    instants = [convert.CROSSING + (n - 7.5) * converter.FRAME for n in range(convert.FRAMES)]
+    samples = [convert.input_at(t, amplitude) for t in instants]
+    assert samples[0] == pytest.approx(-0.99518 * amplitude, rel=1e-4)
+    assert samples[-1] == pytest.approx(0.99518 * amplitude, rel=1e-4)
+    assert all(b > a for a, b in zip(samples, samples[1:]))
+    assert convert.input_at(convert.CROSSING, amplitude) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_deck_sine_phase_matches_the_model_input():
+    # ngspice's sin(vo va freq td theta phase) is va sin(2 pi freq t + phase)
+    phase = math.radians(convert.phase_degrees())
+    for time in (0.0, 1.1e-6, 13.7e-6, convert.CROSSING, 31.9e-6):
+        deck = math.sin(2 * math.pi * convert.TONE_HZ * time + phase)
+        assert deck == pytest.approx(convert.input_at(time, 1.0), abs=1e-9)
 
 
 def test_step_ratio_error_finds_the_worst_neighbours():
