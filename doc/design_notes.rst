@@ -793,6 +793,13 @@ On the drawn core with the common sources joined, the decision bench at ff_passi
 decides every input in 17.88 ns (met; ``signoff sim`` of signoff/crossings.toml, commit
 d7f1d10, extracted), so that crossing is closed; the other crossings were not rerun.
 
+On commit 1a028ff the decision bench at ff_passives_high decides every input in 17.96 ns, and
+the large_input bench decides all four +-1.15 V frames right at ff_passives_high,
+ss_passives_low and ss, 1.62 V, 125 C (``signoff sim`` of signoff/crossings.toml, extracted,
+4.6, 4.7 and 1.6 minutes of wall time on a loaded machine). The bootstrap and array benches
+were not rerun, since neither block changed. At ff, 1.62 V, 125 C the large_input row is part
+of the configuration.
+
 Closed failures
 ---------------
 
@@ -955,6 +962,61 @@ The common starting level weakened the signal group's fast integration
    zeros at all three (discriminants 8.9e-4, 6.9e-4 and 2.3e-4; signoff sim of model, commit
    a383881, extracted). Which of the two changes merged the zeros was not separated. The
    discriminant at ff_hot is the smallest of the three corners.
+
+Decision 1 came out wrong near full scale at ff_hot
+   With a -1 dBFS tone whose 16 samples sweep from -1.064 to +1.064 V, the convert bench on the
+   core of commit c17219a read 221.38 LSB rms at ff_hot: the first code was 480 against 40 from
+   the model, and the loop ran to the rails (signoff sim of convert with the new tone, extracted).
+   The large_input bench decided all four of its +-1.15 V frames wrong there, and right at tt,
+   ss_cold and ff at 1.62 V. The old tone reached only 0.90 V, and the large-input case held
+   750 mV. In a copy of the large_input deck with the comparator's nodes saved (ff_hot,
+   +1.15 V), top_n stood at 0.08 V, so its finger was in triode and cs1 rode on x_n. x_n led
+   by 35 mV when late rose 4.5 ns after clk_cmp, but with the tails open cs3 and cs12 still
+   stood at 0.76 V and went on charging both x nodes alike, and x_n, which carries cs1 as well,
+   rose less. The lead was 2.2 mV at 6 ns and reversed to -9.9 mV at 7 ns.
+   In the fast setting the join of cs1 and cs12 now closes from late to the end of evaluation
+   as well as through reset. cs12's charge then reaches x mostly through the finger in triode,
+   on the side that leads. Versions tried on copies of the same deck and on drawn cores, none
+   committed:
+
+   * A separate join of all three sources after late, gated by late and residue_on, held the
+     lead near 40 mV with devices added by hand to the extraction, but drawn, its gate net ran
+     from the logic rows to the tail rows with 140 fF, about 1.8 uW at 500 kS/s.
+   * One join 2 um wide with its NAND among the logic rows kept the sign, but its gate (139 fF)
+     closed it about 2 ns after late, and the lead fell to 4.1 mV before the latch decided.
+   * A NAND3 of residue_on and both residue tail gates, in two rows just below the tail
+     switches, with a 4 um join, in both settings. At ff_hot x led by 53 mV at late and by no
+     less than 31.5 mV until the latch decided, and the convert bench read 37.76 uW at tt. But
+     the noise at tt, 1.62 V, 125 C rose from 414.71 to 419.15 uV. The NAND's input tracks
+     added 36 to 56 fF to the residue tail gates, so x started 0.24 ns later in the low-noise
+     setting, and evaluate_b, freed of the old join, brought late 0.11 ns earlier: a window of
+     12.33 ns against 12.69 ns. The join after late also lowered the low-noise first stage's
+     gain.
+
+   Each later step was judged by the noise bench at tt, 1.62 V, 125 C and the decision bench at
+   ss, 1.62 V, -40 C and 125 C (signoff sim, extracted, never committed). One mixed row for the
+   NAND read 419.95 uV. Stronger low-noise tail gates read 417.03 and 415.44 uV, but slowed
+   the low-noise decision at ss_cold to 24.935 ns, since x stands higher when the second stage
+   starts. No join at all in the low-noise setting read 417.87 uV, with the first stage's
+   gain at late 0.323 against 0.328. The join kept to reset in the low-noise setting read
+   415.21 uV and 24.98 and 30.8 ns, and with ramp_ln 4.22 um 414.01 uV and 25.03 and 30.9 ns.
+   Growing the two buffers after the first and the set-reset latch about twofold a stage took
+   0.36 ns off at ss_cold and 0.25 ns at 125 C. The low-noise tails now run as before the
+   change, and the join's enable comes from two NORs among the logic rows (join_en, 143 fF, which
+   switches once a frame). With ramp_ln 4.23 um the noise reads 413.47 uV at tt and 461.27 uV
+   at ff against 414.71 and 461.39, and the low-noise decision takes 30.7 ns at ss, 1.62 V,
+   125 C, the listed figure (variant runs of the committed sizes). 4.22 um read 461.83 uV at ff.
+   The signal group's fast switch sets the weight ratios. At 0.48 um the model bench read
+   b_ratio 1.121 at tt, and at 0.49 um a_ratio 0.972, 1.009 and 0.909 and b_ratio 1.046, 1.089
+   and 0.921 at ss_cold, tt and ff_hot, with real zeros (signoff sim of model, ramp_ln 4.22 um,
+   otherwise the committed sizes). With +-1.15 V at the pins x leads by 51 mV at late at
+   ff_hot and by no less than 31.2 mV until the latch decides, 8.5 ns after clk_cmp (copy of
+   the large_input deck with nodes saved, the same sizes).
+   On commit 1a028ff itself the noise reads 386.17 uV at ss, 1.62 V, 125 C, the low-noise
+   decision 24.667 ns at ss_cold and 30.7 ns at ss, 1.62 V, 125 C, core_decision 17.855,
+   24.667 and 16.200 ns at tt, ss_cold and ff_hot, and the large_input bench decides every frame
+   right at tt and ss_cold (signoff sim and signoff run of signoff/core.toml, extracted). The
+   core passes DRC and LVS and measures 221,652 um2 with 7,046 fF of wiring.
 
 Open failures
 -------------

@@ -192,7 +192,7 @@ Rows F are the cases that the review of the first cut found by reading its netli
 running benches at corners and at crossings of the specification's ranges. Rows V are the
 findings of the review of the single-path comparator and the drawn core, which copied the
 core_decision deck with more nodes saved and nulled parts of the extraction (commit 374e4da,
-about 33 CPU minutes). Rows W are cases found while the V rows were worked on. Rows J are the findings of the review of the join of the common sources, made before it was drawn, on copies of the converter's deck with a held input and on the offset and model benches, run by hand with the join added to the extraction of commit e2d3270 (about 52 CPU minutes). Unless stated otherwise, figures come from the sign-off run of commit
+about 33 CPU minutes). Rows W are cases found while the V rows were worked on. Rows J are the findings of the review of the join of the common sources, made before it was drawn, on copies of the converter's deck with a held input and on the offset and model benches, run by hand with the join added to the extraction of commit e2d3270 (about 52 CPU minutes). Row K0 is the fault of decision 1 near full scale; rows K1 to K4 are the findings of the review of its first drawn repair (a NAND3 of both residue tail gates closing the join after late in both settings, never committed), made with signoff sim runs of the noise, model, offset and decision benches on that core, and rows K5 on of the review of commit 1a028ff. Unless stated otherwise, figures come from the sign-off run of commit
 4a25acd (``signoff run`` of both configurations, every bench on the extracted core).
 
 .. list-table::
@@ -514,6 +514,44 @@ about 33 CPU minutes). Rows W are cases found while the V rows were worked on. R
      - low
      - The join is drawn, so its wiring is in the extraction that every bench simulates.
      - signoff/core.toml (drc, lvs); the whole sign-off.
+   * - K0
+     - At ff, 1.98 V, 125 C decision 1 came out wrong beyond about 0.95 V (cs12 lifted both x
+       nodes after late), and the loop locked: convert 221 LSB rms.
+     - high
+     - cs1 joined to cs12 after late in the fast setting (design notes).
+     - Rows large_input_decision, large_input_decision_ff_low_supply, function_tt, function.
+   * - K1
+     - First repair: noise_uv at tt, 1.62 V, 125 C rose from 414.71 to 419.15 uV. x started
+       0.24 ns later in the low-noise setting and its window fell from 12.69 to 12.33 ns.
+     - high
+     - The join closes after late in the fast setting only, the low-noise tail gates carry no
+       join input, ramp_ln is 4.23 um, and the set-reset latch path is faster: 413.47, 386.17 and
+       461.27 uV at tt, ss and ff, low-noise decision at ss, 1.62 V, 125 C 30.7 ns.
+     - Rows comparator_noise, decision_ss_hot (noise and decision benches, signoff sim of
+       commit 1a028ff and of its sizes).
+   * - K2
+     - First repair: a_ratio read 0.852 at ff, 1.62 V, 125 C (model bench, 0.50 um signal fast
+       switch), near the 0.85 bound, a crossing that sign-off does not run.
+     - medium
+     - The signal fast switch is 0.49 um. The model bench then reads a_ratio 0.887 and b_ratio
+       0.921 there, with real zeros (signoff sim of model at ff_hot with vdd 1.62 V, commit
+       1a028ff, extracted).
+     - Row weight_ratio_a at the three corners; the model bench at ff_hot with vdd 1.62 V, run
+       by hand.
+   * - K3
+     - First repair: offset and memory at tt held (setting difference 0.293 mV, memory 0.039 and
+       0 mV, offset bench without mismatch); the offset bench at ff_hot timed out in the review
+       and gave no figure there.
+     - low
+     - None needed at tt; ff_hot is left to the sign-off run.
+     - Rows offset_setting_difference, comparator_memory, comparator_memory_fast (offset bench).
+   * - K4
+     - First repair: the decision at ff, 1.62 V, 125 C took 23.04 ns, and the comparator's
+       charge a decision fell by about 2.0 uW at 500 kS/s, since evaluate_b no longer drove the
+       join.
+     - none
+     - None; the later enable puts about 0.7 uW back on evaluate_b.
+     - Row decision_ff_low_supply; row power (convert bench).
 
 Run time
 --------

@@ -11,7 +11,8 @@ Every block is on transistors. The core (comparator, integrator switches, C1 and
 by a script, passes DRC and LVS, and every bench simulates its capacitance extraction; the
 sampler, the array and the wiring between blocks are schematics with junction areas and
 estimated wire loads. On the drawn core the converter follows its model at all three corners
-(see Results and signoff/pending).
+for a -1 dBFS tone whose 16 samples sweep from -1.064 to +1.064 V, and decision 1 keeps the
+sign of +-1.15 V at the pins at every corner (see Results and signoff/pending).
 
 ```
  vinp ─1k─┬─► bootstrap_switch ─┐ top_p ┌───────────── core ──────────────────┐
@@ -110,7 +111,7 @@ with its reason and figure.
 |---|---|
 | cells/ | one SPICE subcircuit a block: bootstrap_switch, cdac, comparator, integrator, core, adc_analog (wiring) |
 | rtl/ | sar_logic.sv and the d_cosim wrapper sar_cosim.sv |
-| benches/ | the convert, testmode, model, noise and array command benches; the decision, core_decision, offset and bootstrap decks |
+| benches/ | the convert, testmode, model, noise, array, offset and large_input command benches; the decision, core_decision and bootstrap decks |
 | model/ | the noiseless loop, the split-array weights and the state-matrix fit |
 | layout/ | core.py, which draws the core into build/gds/core.gds (`make gds`) |
 | scripts/ | plot_layout.py, which draws doc/plots/core_layout.png from the GDS |
