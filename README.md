@@ -3,9 +3,10 @@
 moistureadc is the main conversion channel of a low-power sensor-interface chip: a 9-bit
 differential SAR ADC with second-order, fully passive noise shaping, converting at 500 kS/s for
 70 dB SNDR in a 25 kHz band (OSR 10), on SKY130 1.8 V devices, from 1.62 to 1.98 V and -40 to
-125 C. Full scale is ±1.2 V differential around a 0.6 V VCM. The loop follows Li et al., "A
-16.5-uW 73.7-dB-SNDR Second-Order Fully Passive Noise-Shaping SAR ADC With a Hybrid Switching
-Procedure", Sections II-A to II-D.
+125 C. Full scale is ±1.2 V differential around a 0.6 V VCM. An input beyond full scale is
+outside the specification and can leave the loop at the rails until rst_n or TEST resets the
+integrators. The loop follows Li et al., "A 16.5-uW 73.7-dB-SNDR Second-Order Fully Passive
+Noise-Shaping SAR ADC With a Hybrid Switching Procedure", Sections II-A to II-D.
 
 Every block is on transistors. The core (comparator, integrator switches, C1 and C2) is drawn
 by a script, passes DRC and LVS, and every bench simulates its capacitance extraction; the
