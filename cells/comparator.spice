@@ -217,10 +217,11 @@ XMn_int2_11 x_n int2_n cs12 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4
 * in the low-noise setting, whose residues are small, the join after late cut the first stage's
 * gain, so there it closes through reset alone. cs3 is left alone, since int1 stays near vcm.
 * The join stays open in test mode, where cs12 is never recharged. The gate passes about 0.9 V,
-* where a minimum transmission gate barely conducts at ss, -40 C, 1.62 V.
+* where a minimum transmission gate barely conducts at ss, -40 C, 1.62 V. The join opens up to
+* 2 ns after the tails start (low-noise setting, ss_cold), and the weights include that overlap.
 Xjoin_ln ln_b evaluate_b join_ln vdda vss comparator_nor2 wn=0.42 wp=0.84 $ high while a low-noise decision runs
 Xjoin_en residue_off join_ln join_en vdda vss comparator_nor2 wn=1.5 wp=3 $ drives the long net down to the tail rows
-Xjoin join_en gate_res_f join_b vdda vss comparator_nand2 wn=0.84 wp=0.84 $ beside the tail rows; gate_res_f is high through reset and after late
+Xjoin join_en gate_res_f join_b vdda vss comparator_nand2 wn=0.84 wp=0.84 $ beside the tail rows; gate_res_f is high whenever the fast residue tails are off
 XMjoin cs1 join_b cs12 tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 6 kOhm at ss, -40 C, 1.62 V
 
 * Integrating nodes of the first stage

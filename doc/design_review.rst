@@ -552,6 +552,45 @@ about 33 CPU minutes). Rows W are cases found while the V rows were worked on. R
      - none
      - None; the later enable puts about 0.7 uW back on evaluate_b.
      - Row decision_ff_low_supply; row power (convert bench).
+   * - K5
+     - Commit 1a028ff: the join opens after the tail switches start, by 1.95 ns in the low-noise
+       setting and 0.60 ns in the fast setting at ss_cold (0.71 and 0.24 ns at ff_hot), while
+       cs1 and cs12 charge up together. Commit c17219a opened it at 5.7 ns. The share of this
+       in the weights was not separated.
+     - medium
+     - None: the join_en path is one gate longer than the tail gates' and carries 143 fF. The
+       weights include the overlap: a_ratio 0.909 and 0.974, b_ratio 0.920 and 1.049 at ff_hot
+       and ss_cold, real zeros. The join's comment now says so.
+     - Rows weight_ratio_a, weight_ratio_b, ntf_zeros_real (model bench); copies of the
+       decision deck with nodes saved at ss_cold, ff_hot and ff, 1.62 V, 125 C.
+   * - K6
+     - Commit 1a028ff: join_b's edges kick cs1 against cs12 by +13.6 to +18.6 mV (fast start),
+       +6.2 to +7.6 mV (low-noise start) and -8 to -9 mV (after late); x's difference at late
+       for 0.25 mV moved from 0.055 to 0.051 mV (fast, ss_cold). join_en's fall dips gate_res_f
+       and gate_test to 1.46 and 1.44 V with the tail at 1.49 V, so those switches stay off.
+     - low
+     - None; the kicks are common to both sides of the signal pair. Their effect through
+       mismatch was not measured in the review.
+     - Rows offset_setting_difference, comparator_memory (offset bench with mismatch samples).
+   * - K7
+     - Commit 1a028ff: the latch outputs carry 54.68 and 54.66 fF; the losing output dips to
+       0.886 V at ss_cold without setting the latch; both cmp outputs are low together for 0.18
+       to 0.25 ns during a flip, more than 40 ns before the logic samples; the held output
+       moves 62 mV through reset. A low_noise rise on the same instant as clk_cmp's fall leaves
+       join_b below 4 mV.
+     - none
+     - None needed. Decision times 24.67 ns at ss_cold, 16.20 ns at ff_hot and 23.53 ns at ff,
+       1.62 V, 125 C.
+     - Rows comparator_decision, decision_outputs_hold, decision_ff_low_supply.
+   * - K8
+     - Commit 1a028ff: with +-1.15 V at ff_hot x leads by 55 mV at late, by 38 mV when the join
+       closes 0.84 ns later, and by no less than 31.7 mV before the decision. At ss_cold the join
+       closes 1.9 ns after late; the lead there was not probed, and the bench decides right.
+       The charge a period moves by -0.06 to -0.08 pC (fast) and +0.16 to +0.22 pC
+       (low-noise), about -0.3 uW in all at 1.62 V.
+     - none
+     - None needed.
+     - Rows large_input_decision, large_input_decision_ff_low_supply; row power.
 
 Run time
 --------
