@@ -682,3 +682,10 @@ at each end in its first pass and splits the later passes over two decks side by
 the bench. The CI run of commit 87050a1, with the common sources joined, took 66.5 minutes of
 wall time and 508 CPU minutes on 8 cores and passed (SIGNOFF PASS for the core, SIGNOFF OPEN
 for the converter); the ten offset samples finished last. The 30-minute aim is still missed.
+
+In the CI run of commit 4e032d8 (75.2 minutes of wall time, 562 CPU minutes on 8 cores shared
+with a review's runs) the convert bench, with its tone now sweeping both peaks, took 30.9, 33.6
+and 29.1 minutes from its first to its last file at tt, ss_cold and ff_hot, with the converter
+and the characterisation side by side. The new large_input bench took 1.1 to 1.5 minutes a run.
+The converter's time-out is 90 minutes, since one ss_cold run on a loaded machine took more than
+50.

@@ -34,52 +34,51 @@ pairs are switched off, and the converter is a plain 9-bit SAR.
 
 ## Results
 
-Figures come from the sign-off run of commit 4a25acd (`signoff run` of signoff/core.toml and
-signoff/moistureadc.toml in the working tree), except rows marked (c), which come from the CI run of commit 87050a1 (`.ci/run` on a clean clone), and rows marked (r), which come from
-`signoff sim` runs of the redrawn core: convert, model, core_decision and decision at ss_cold at
-commit a383881 (the common sources joined through reset), decision and testmode at dedbbea
-(decision at ff_hot at e03e643, testmode at ff_hot at d442a81), noise at 41f1afd. The core is simulated from its extracted
+Figures come from the CI run of commit 4e032d8 (`.ci/run` on a clean clone, which runs `signoff
+run` of signoff/core.toml and signoff/moistureadc.toml). The core is simulated from its extracted
 layout (capacitance only) and the other blocks from their schematics, except where a figure
-says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R
-and C), ff_hot (ff, 1.98 V, 125 C, low R and C). Noise figures are .noise estimates of the
-clocked comparator, at 1.62 V and 125 C for each process corner.
+says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot
+(ff, 1.98 V, 125 C, low R and C). Noise figures are .noise estimates of the clocked comparator,
+at 1.62 V and 125 C for each process corner. The convert bench converts a -1 dBFS tone of
+15.625 kHz whose 16 samples sweep from -1.064 to +1.064 V.
 
 | row | bench figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_tt, function (r) | convert.code_error_lsb (LSB rms against the model) | at most 1.5 | 0.866 | 0.75 | 0.559 | met |
-| power (r) | convert.power_uw (vdda, vref, vcm; logic excluded) | at most 20 uW at tt | 39.79 | (29.77) | (73.19) | missed, pending |
-| full_scale_span | convert.span_v (V) | at least 1.2 | 1.2677 | 1.2732 | 1.2611 | met |
-| test_mode_linearity (c) | testmode.inl_lsb (LSB, with noise-reachable codes) | at most 1 | 0.7544 | 0.8541 | 0.8501 | met |
-| ntf_zero_low, ntf_zero_high (r) | model.zero_low, zero_high | 0.70 to 0.80 | 0.7479, 0.7741 | 0.7445, 0.7744 | 0.7556, 0.7709 | met |
-| ntf_zeros_real (r) | model.zero_imag (discriminant printed) | at most 0 | 0 (6.9e-4) | 0 (8.9e-4) | 0 (2.3e-4) | met |
-| ntf_zero_*_mismatch (c) | model.zero_low, zero_high, 10 seeded samples at tt | 0.70 to 0.80 | 0.7477 to 0.7743 | | | met |
-| ntf_zeros_real_mismatch (c) | model.zero_imag, 10 seeded samples at tt | at most 0 | 0 (discriminant 5.8e-4 to 7.1e-4) | | | met |
-| comparator_noise (c) | noise.noise_uv, low-noise setting (uV rms, estimate) | at most 300 | 414.71 | 387.14 | 461.39 | missed, pending |
-| (printed, c) | noise.noise_fast_uv, fast setting (estimate) | | 1386.35 | 1352.14 | 1395.90 | |
-| (printed, c) | noise.noise_test_uv, test setting (estimate) | | 306.07 | 282.27 | 319.93 | |
-| comparator_decision (r) | decision.delay_ns, 0.5 mV, worst setting | at most 25 | 17.83 | 24.884 | 16.08 | met |
-| decision_ss_hot, decision_ff_low_supply (r) | decision.delay_ns at ss and ff, 1.62 V, 125 C | at most 25 | | 30.7 | 23.29 | first missed, pending |
+| function_tt, function | convert.code_error_lsb (LSB rms against the model) | at most 1.5 | 0.6614 | 0.6614 | 0.4330 | met |
+| power | convert.power_uw (vdda, vref, vcm; logic excluded) | at most 20 uW at tt | 39.19 | (29.22) | (74.42) | missed, pending |
+| full_scale_span | convert.span_v (V) | at least 1.2 | 1.2677 | 1.2733 | 1.2613 | met |
+| large_input_decision | large_input.wrong_decisions (decision 1 at +-1.15 V, four frames) | at most 0 | 0 | 0 | 0 | met |
+| large_input_decision_ff_low_supply | the same at ff, 1.62 V, 125 C | at most 0 | | | 0 | met |
+| test_mode_linearity | testmode.inl_lsb (LSB, with noise-reachable codes) | at most 1 | 0.8010 | 0.7863 | 0.7967 | met |
+| ntf_zero_low, ntf_zero_high | model.zero_low, zero_high | 0.70 to 0.80 | 0.7480, 0.7740 | 0.7446, 0.7743 | 0.7517, 0.7743 | met |
+| ntf_zeros_real | model.zero_imag (discriminant printed) | at most 0 | 0 (6.7e-4) | 0 (8.8e-4) | 0 (5.1e-4) | met |
+| ntf_zero_*_mismatch | model.zero_low, zero_high, 10 seeded samples at tt | 0.70 to 0.80 | 0.7481 to 0.7492, 0.7727 to 0.7739 | | | met |
+| ntf_zeros_real_mismatch | model.zero_imag, 10 seeded samples at tt | at most 0 | 0 (discriminant 5.5e-4 to 6.6e-4) | | | met |
+| comparator_noise | noise.noise_uv, low-noise setting (uV rms, estimate) | at most 300 | 413.47 | 386.17 | 461.27 | missed, pending |
+| (printed) | noise.noise_fast_uv, fast setting (estimate) | | 1459.41 | 1443.78 | 1419.36 | |
+| (printed) | noise.noise_test_uv, test setting (estimate) | | 285.23 | 265.46 | 300.89 | |
+| comparator_decision | decision.delay_ns, 0.5 mV, worst setting | at most 25 | 17.85 | 24.667 | 16.20 | met |
+| decision_ss_hot, decision_ff_low_supply | decision.delay_ns at ss and ff, 1.62 V, 125 C | at most 25 | | 30.7 | 23.53 | first missed, pending |
 | decision_outputs_hold | decision.reset_moves | at most 0 | 0 | 0 | 0 | met |
-| weight_ratio_a, weight_ratio_b (r) | model.a_ratio, b_ratio (fast over low-noise) | 0.85 to 1.15 | 1.048, 1.089 | 1.040, 1.071 | 0.977, 0.972 | met |
+| weight_ratio_a, weight_ratio_b | model.a_ratio, b_ratio (fast over low-noise) | 0.85 to 1.15 | 1.009, 1.090 | 0.974, 1.049 | 0.909, 0.920 | met |
 | bootstrap_terminal_margin | bootstrap.margin_mv (schematic) | at least 0 | 33.5 | 27.4 | -146.2 (25.3 at 1.8 V) | missed at 1.98 V, pending |
-| array_binary | array.step_ratio_error_pct (schematic) | at most 3 | 0.77 | 0.67 | 0.90 | met |
-| core_decision (r) | core_decision.delay_ns, core alone (signoff/core.toml) | at most 25 | 17.88 | 24.88 | 16.14 | met |
+| array_binary | array.step_ratio_error_pct (schematic) | at most 3 | 0.77 | 0.67 | 0.89 | met |
+| core_decision | core_decision.delay_ns, core alone (signoff/core.toml) | at most 25 | 17.85 | 24.67 | 16.20 | met |
 | sndr, sndr_stretch | model.sndr_db | at least 70 | | | | not built yet, pending |
 | logic_bench, logic_reset, logic_*_slack, logic_routing | logic and flow benches | | | | | not built yet, pending |
 
 The comparator's input offset, from the offset bench (trip point by bisection, no trim) on 10
-seeded mismatch samples at tt, extracted core: a mean of -4.78 mV and a sigma of 14.50 mV in
-the low-noise setting, and -3.47 mV and 15.06 mV in the fast setting; every sample's trip
-points lie inside the deck's 80 mV range. The two settings' offsets differ by 0.45 to 5.57 mV
-on one sample, and samples 1 (5.57 mV) and 3 (3.61 mV) miss the row offset_setting_difference
-(at most 2.34 mV), which is pending. Without mismatch the offset is +0.02 mV (low noise) and
--0.27 mV (fast) at tt, and comparator_memory and comparator_memory_fast read 0 to 0.078 mV at
-the three corners against 0.1. These figures come from the CI run of commit 87050a1
-(.ci/run on a clean clone, extracted core). The drawn core measures core.area_um2 = 212,607
-and core.wiring_fF = 6,892 (extraction of commit a383881). Crossings of the specification's
-ranges, run once outside sign-off (`make crossings`), are recorded in doc/design_notes.rst. `.ci/run` on a clean
-clone of commit 87050a1 took 66.5 minutes of wall time and 508 CPU minutes on 8 cores, and ended
-SIGNOFF PASS for the core and SIGNOFF OPEN for the converter, against an aim of 30 minutes.
+seeded mismatch samples at tt: a mean of 2.87 mV and a sigma of 12.39 mV in the low-noise
+setting, and 2.62 mV and 12.87 mV in the fast setting; every sample's trip points lie inside
+the deck's 80 mV range. The two settings' offsets differ by 0.18 to 3.61 mV on one sample, and
+sample 7 (3.61 mV) misses the row offset_setting_difference (at most 2.34 mV), which is
+pending. Without mismatch the offset is +0.02 mV (low noise) and -0.29 mV (fast) at tt, and
+comparator_memory and comparator_memory_fast read 0 to 0.078 mV at the three corners against
+0.1. The drawn core measures core.area_um2 = 221,652 and core.wiring_fF = 7,046. Crossings of
+the specification's ranges, run outside sign-off (`make crossings`), are recorded in
+doc/design_notes.rst. `.ci/run` on a clean clone of commit 4e032d8 took 75.2 minutes of wall
+time and 562 CPU minutes on 8 cores, shared with a review's runs, and ended SIGNOFF PASS for the
+core and SIGNOFF OPEN for the converter, against an aim of 30 minutes.
 
 Nothing here is signed off; `make check` ends with SIGNOFF OPEN while these misses stand in
 signoff/pending.
