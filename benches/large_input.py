@@ -12,7 +12,6 @@ CLOCK_RISE = SAMPLE_FALL + 62.5e-9
 HALF_CYCLE = 62.5e-9
 READ = CLOCK_RISE + HALF_CYCLE - 1e-9
 DECISION_WINDOW = 30e-9
-PLATES = [name for name in stimulus.CONTROLS if name.startswith(("up_", "dn_"))]
 
 
 class Undecided(spice.SimulationFailed):
