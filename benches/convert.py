@@ -20,12 +20,12 @@ SUPPLIES = {"vvdda": "vdda", "vvref": "vref", "vvcm": "vcm"}
 FULL_SCALE = 1.2
 
 # Sweep the 16 samples across both peaks of the tone: half a period of 15.625 kHz spans 16
-# frames, and the tone crosses zero midway between samples 8 and 9, so the first and last
-# samples lie 84.4 degrees either side of it (0.995 of the amplitude).
+# frames, and the tone crosses zero 0.27 us (1.5 degrees) before the midpoint of samples 8 and 9,
+# so the first and last samples read -1.061 and +1.067 V. Sample 5 reads -0.656 V, which leaves
+# about -17 mV after capacitor 8, so that decision 2 follows a large decision 1 near zero.
 TONE_HZ = 500e3 / 32
 SAMPLE_DELAY = 2.5 * converter.CYCLE
-CROSSING = converter.FRAME_START + SAMPLE_DELAY + (FRAMES - 1) / 2 * converter.FRAME
-
+CROSSING = converter.FRAME_START + SAMPLE_DELAY + (FRAMES - 1) / 2 * converter.FRAME - 0.27e-6
 
 def sine(full_scale=FULL_SCALE):
     """Amplitude (V, differential) of the -1 dBFS tone on the specified full scale of 1.2 V."""

@@ -70,11 +70,13 @@ def test_sine_amplitude_is_one_db_below_full_scale():
 
 def test_tone_sweeps_both_peaks_across_the_frames():
     amplitude = convert.sine()
-    instants = [convert.CROSSING + (n - 7.5) * converter.FRAME for n in range(convert.FRAMES)]
-    samples = [convert.input_at(t, amplitude) for t in instants]
-    assert samples[0] == pytest.approx(-0.99518 * amplitude, rel=1e-4)
-    assert samples[-1] == pytest.approx(0.99518 * amplitude, rel=1e-4)
+    start = converter.FRAME_START + convert.SAMPLE_DELAY
+    samples = [convert.input_at(start + n * converter.FRAME, amplitude) for n in range(convert.FRAMES)]
+    assert samples[0] == pytest.approx(-1.0612, abs=1e-3)
+    assert samples[-1] == pytest.approx(1.0668, abs=1e-3)
     assert all(b > a for a, b in zip(samples, samples[1:]))
+    # Sample 5 leaves decision 2 near zero after a large decision 1
+    assert samples[4] == pytest.approx(-0.6563, abs=1e-3)
     assert convert.input_at(convert.CROSSING, amplitude) == pytest.approx(0.0, abs=1e-12)
 
 
