@@ -50,7 +50,7 @@ CROSSINGS := ff_passives_high ss_passives_low "ss_cold --at temp=125" "ff_hot --
 
 crossings: all
 	rm -f build/crossings.txt
-	for bench in decision bootstrap array large_input; do \
+	for bench in decision bootstrap array large_input second_decision; do \
 	  for corner in $(CROSSINGS); do \
 	    echo "== $$bench $$corner" | tee -a build/crossings.txt; \
 	    out=$$(signoff sim signoff/crossings.toml $$bench --corner $$corner 2>&1); \

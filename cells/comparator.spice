@@ -128,12 +128,12 @@ XMtail_ln_21 vss tail_ln vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8
 
 * Signal pair, one unit
 * Every unit is one finger a side on its group's common source, with one tail switch for the
-* fast setting and one for the low-noise setting, so that the groups carry currents in the
+* fast setting and one for the low-noise setting, so that the groups carry currents near the
 * ratio 1 : 3 : 12 in both. The fingers are wide for gm/Id near 13 at 125 C in the low-noise
 * setting, and their n-wells sit on vdda, which raises the pfet's threshold at ff and 125 C
 * so that x can swing further before the fingers leave saturation.
 XMsw_sig_0 cs1 gate_f_b tail tail sky130_fd_pr__pfet_01v8_hvt w=0.49 l=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 $ fast tail, about 6 uA a unit at tt, wider for the drawn cs1 (61 fF of wiring against 26 fF a unit on cs12)
-XMsw_sig_0_ln cs1 gate_l_b tail tail sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.42 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low-noise tail, about 60 uA a unit at tt
+XMsw_sig_0_ln cs1 gate_l_b tail tail sky130_fd_pr__pfet_01v8_lvt w=0.85 l=0.42 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ low-noise tail, about 60 uA a unit at tt; 1 % over a residue unit, for the noise at ff, 1.62 V, 125 C
 XMp_sig_0 x_p top_p cs1 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 XMn_sig_0 x_n top_n cs1 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 * Extra tail switches for the signal pair alone, in test mode
@@ -206,23 +206,26 @@ XMsw_int2_11_ln cs12 gate_res_l tail tail sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0
 XMp_int2_11 x_p int2_p cs12 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 XMn_int2_11 x_n int2_n cs12 vdda sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=2.32 ps=32
 
-* Join the signal group's common source to cs12 through reset, and after late in the fast setting
-* A large input pulls cs1 down through the finger on the lower top plate, and it floats until
-* the next decision. Joined to cs12 through reset, it starts each decision from the residue
-* groups' level, whatever the previous top plates were. Once late has opened the tails, the
-* common sources still hold charge that goes on into x. A large input holds the lower top
-* plate's finger in triode, so cs1 rides on that side's x, and cs12 alone would lift the other
-* side faster and erase the lead (ff, 1.98 V, 125 C). Joined, cs12's charge reaches x mostly
-* through that finger, on the side that already leads. The fast setting takes the large inputs;
-* in the low-noise setting, whose residues are small, the join after late cut the first stage's
-* gain, so there it closes through reset alone. cs3 is left alone, since int1 stays near vcm.
-* The join stays open in test mode, where cs12 is never recharged. The gate passes about 0.9 V,
-* where a minimum transmission gate barely conducts at ss, -40 C, 1.62 V. The join opens up to
-* 2 ns after the tails start (low-noise setting, ss_cold), and the weights include that overlap.
+* Join the common sources through reset, and after late in the fast setting
+* A large input pulls cs1 down through the finger on the lower top plate. After late in the fast
+* setting the join drains cs12 with it, so that cs3 would start the next decision higher and its
+* pair would outweigh the signal pair. Joined through reset, the three start every decision that
+* follows another from one level, so that each decision keeps its weights. In the sampling phase
+* the lower plate's finger drains cs1 faster than the join refills it, so decision 1 starts with
+* cs1 lower. Once late has opened the tails, the common sources still hold charge that goes on
+* into x. A large input holds the lower top plate's finger in triode, so cs1 rides on that
+* side's x, and cs12 alone would lift the other side faster and erase the lead (ff, 1.98 V,
+* 125 C). Joined, cs12's charge reaches x mostly through that finger, on the side that already
+* leads. The fast setting takes the large inputs; in the low-noise setting, whose residues are
+* small, the join after late cut the first stage's gain, so there it closes through reset alone.
+* The join stays open in test mode, where cs3 and cs12 are never recharged. The gates pass about
+* 0.9 V, where a minimum transmission gate barely conducts at ss, -40 C, 1.62 V. The join opens up
+* to 2 ns after the tails start (low-noise setting, ss_cold), and the weights include that overlap.
 Xjoin_ln ln_b evaluate_b join_ln vdda vss comparator_nor2 wn=0.42 wp=0.84 $ high while a low-noise decision runs
 Xjoin_en residue_off join_ln join_en vdda vss comparator_nor2 wn=1.5 wp=3 $ drives the long net down to the tail rows
 Xjoin join_en gate_res_f join_b vdda vss comparator_nand2 wn=0.84 wp=0.84 $ beside the tail rows; gate_res_f is high whenever the fast residue tails are off
 XMjoin cs1 join_b cs12 tail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 6 kOhm at ss, -40 C, 1.62 V
+XMjoin3 cs3 join_b cs12 tail sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small on join_b; settles cs3 within the reset half at ss, -40 C
 
 * Integrating nodes of the first stage
 * x is reset to vss. The low-noise capacitors sit on x_ln, which is clamped to vss while idle

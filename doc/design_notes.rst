@@ -800,6 +800,11 @@ ss_passives_low and ss, 1.62 V, 125 C (``signoff sim`` of signoff/crossings.toml
 were not rerun, since neither block changed. At ff, 1.62 V, 125 C the large_input row is part
 of the configuration.
 
+With cs3 joined (XMjoin3, final sizes), the second_decision bench decides all eight decisions
+right at ff_passives_high, ss_passives_low and ff, 1.62 V, 125 C, and the large_input bench all
+four frames at ff_passives_high, ss_passives_low and ss, 1.62 V, 125 C (``signoff sim`` of
+signoff/crossings.toml, extracted, before commit). The other crossings were not rerun.
+
 Closed failures
 ---------------
 
@@ -1017,6 +1022,56 @@ Decision 1 came out wrong near full scale at ff_hot
    24.667 and 16.200 ns at tt, ss_cold and ff_hot, and the large_input bench decides every frame
    right at tt and ss_cold (signoff sim and signoff run of signoff/core.toml, extracted). The
    core passes DRC and LVS and measures 221,652 um2 with 7,046 fF of wiring.
+
+A decision after a large one followed the integrators at ss_cold
+   The second_decision bench samples +-0.656 and +-0.772 V at the pins, holds int1 and int2
+   against the input (+-0.78 and +-0.10 mV, +-4.0 and +-0.8 mV), moves capacitor 8 and reads
+   decisions 1 and 2 in the fast setting. On the core of commit 891c330 decision 2 came out
+   positive on -16.4 and -121.9 mV at the top plates and negative on +121.9 mV at ss_cold, and
+   every decision was right at tt, ff_hot and ss, 1.62 V, 125 C (signoff sim, extracted). After
+   late in decision 1 the join drained cs12 with cs1 through the finger on the lower top plate,
+   while cs3 stayed up, and nothing brought cs3 down in reset. With XMjoin3 removed from the
+   later extraction, cs1 and cs12 stood at 0.788 V and cs3 at 0.933 V at decision 2's edge, so
+   the 3x pair conducted first and decision 2 went by the residues. Decision 2 on -129 mV at
+   ss_passives_low came out wrong as well.
+
+   XMjoin3 now joins cs3 to cs12 on join_b, so the three common sources meet through every
+   reset except in test mode, and cs3 follows the others after late in the fast setting. At
+   ss_cold all three stand at 0.8006 V at decision 2's edge, within 0.05 mV of each other. The
+   repair moved the figures of other rows, so each version was run against the noise, power,
+   weight and decision rows (signoff sim, extracted, none committed):
+
+   * XMjoin3 4 um wide: every second_decision case right at the three corners and at ss,
+     1.62 V, 125 C, and the convert bench 0.7071 and 0.6614 LSB rms at tt and ss_cold. But the
+     noise at ff, 1.62 V, 125 C read 461.49 uV against 461.27 on the old core, the power
+     39.2147 uW at tt against 39.1378 on the old core with the same tone, and a_ratio fell to
+     0.955 at tt and 0.927 at ss_cold. The old cs3 had started every decision a little higher
+     than cs1 and cs12, which had raised the fast setting's int1 weight.
+   * 2 um: 461.47 uV and 39.1833 uW. The 4 um join with its NAND twice as wide: 461.46 uV.
+   * ramp_ln 4.24 and 4.25 um with the 4 um join: 461.46 and 461.29 uV, but the low-noise
+     decision at ss, 1.62 V, 125 C took 30.749 and 30.8 ns against 30.7.
+   * A 2 um join with a NAND3 of its own that added ln_b, closed only around fast decisions:
+     460.27 uV, but b_ratio 1.188 at tt against at most 1.15 and 39.4674 uW, since the
+     low-noise decisions then began from whatever level the last fast one left.
+   * 1 um: 461.39 uV and 39.1636 uW, and with Xjoin_ln twice as wide 461.48 uV.
+
+   XMjoin3 is 1 um wide, and the signal group's low-noise tail switch is 0.85 um against
+   0.84 um for a residue unit, which raises the signal pair's share of the low-noise current
+   by about 1 %. The noise then reads 410.22, 383.01 and 458.13 uV at tt, ss and ff, 1.62 V,
+   125 C, against 413.47, 386.17 and 461.27 before, and the low-noise decision at ss, 1.62 V,
+   125 C stays at 30.7 ns. On copies of the large_input deck at +-1.2 V with the comparator's
+   nodes saved, x leads by at least 52.5, 54.6 and 20.6 mV at late at ff_hot, ff, 1.62 V,
+   125 C and ss_cold. A low-noise decision 2 after decision 1 on -597 mV leads by 3.45 mV at
+   late at ss_cold (copy of the second_decision deck with low_noise raised before decision 2).
+
+   The repair moves the offsets of the mismatch samples. On the old core the offset bench read
+   setting differences of 0.18 to 3.61 mV at tt, with sample 7 beyond the 2.34 mV limit. With
+   the 1 um join they read 0.00 to 4.39 mV on samples 1 to 8, and with the final sizes 0.12 to
+   4.45 mV, with samples 4, 8 and 9 (4.45, 3.36 and 3.46 mV) beyond the limit and sample 7 at
+   0.64 mV (signoff sim of offset, extracted). Without mismatch the difference stays at 0.31 mV.
+   The fast setting's weights moved (a_fast 3.011 to 2.867 at tt), since cs3 no longer starts
+   from a level of its own. How much of each sample's change comes from that level, which its
+   own fingers used to set, was not separated. The miss stands in signoff/pending.
 
 Open failures
 -------------

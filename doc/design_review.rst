@@ -192,7 +192,7 @@ Rows F are the cases that the review of the first cut found by reading its netli
 running benches at corners and at crossings of the specification's ranges. Rows V are the
 findings of the review of the single-path comparator and the drawn core, which copied the
 core_decision deck with more nodes saved and nulled parts of the extraction (commit 374e4da,
-about 33 CPU minutes). Rows W are cases found while the V rows were worked on. Rows J are the findings of the review of the join of the common sources, made before it was drawn, on copies of the converter's deck with a held input and on the offset and model benches, run by hand with the join added to the extraction of commit e2d3270 (about 52 CPU minutes). Row K0 is the fault of decision 1 near full scale; rows K1 to K4 are the findings of the review of its first drawn repair (a NAND3 of both residue tail gates closing the join after late in both settings, never committed), made with signoff sim runs of the noise, model, offset and decision benches on that core, and rows K5 on of the review of commit 1a028ff. Unless stated otherwise, figures come from the sign-off run of commit
+about 33 CPU minutes). Rows W are cases found while the V rows were worked on. Rows J are the findings of the review of the join of the common sources, made before it was drawn, on copies of the converter's deck with a held input and on the offset and model benches, run by hand with the join added to the extraction of commit e2d3270 (about 52 CPU minutes). Row K0 is the fault of decision 1 near full scale; rows K1 to K4 are the findings of the review of its first drawn repair (a NAND3 of both residue tail gates closing the join after late in both settings, never committed), made with signoff sim runs of the noise, model, offset and decision benches on that core, rows K5 to K8 of the review of commit 1a028ff. Row K9 is the fault of a decision that follows a large one; rows L are the findings of the review of its repair with a 4 um XMjoin3 and the signal group's low-noise switch at 0.84 um (never committed), made on copies of the large_input and second_decision decks with the comparator's nodes saved and with signoff sim runs of the model, decision and offset benches on that core (about 90 CPU minutes). Unless stated otherwise, figures come from the sign-off run of commit
 4a25acd (``signoff run`` of both configurations, every bench on the extracted core).
 
 .. list-table::
@@ -591,6 +591,66 @@ about 33 CPU minutes). Rows W are cases found while the V rows were worked on. R
      - none
      - None needed.
      - Rows large_input_decision, large_input_decision_ff_low_supply; row power.
+   * - K9
+     - At ss_cold a fast decision 2 after a large decision 1 followed int1 and int2, not the
+       input: cs1 and cs12 drained with the lower plate's finger after late, cs3 did not.
+       second_decision 3 wrong.
+     - high
+     - cs3 joins cs12 through XMjoin3 (design notes).
+     - Rows second_decision, second_decision_ss_hot, function_tt, function.
+   * - L1
+     - Review of the 4 um join: decision 1 at +-1.2 V at the pins. Every frame right at ff_hot,
+       ff, 1.62 V, 125 C, ss_cold and both passives crossings, with x leading by 18.8 to 55.7 mV
+       at late.
+     - none
+     - None needed.
+     - Rows large_input_decision, large_input_decision_ff_low_supply; copies of the large_input
+       deck at +-1.2 V.
+   * - L2
+     - Review of the 4 um join: the second_decision cases at ff, 1.62 V, 125 C and both passives
+       crossings decide right. The thinnest lead is +0.10 mV at late at ss_cold, on -16.4 mV.
+       Without XMjoin3 case 2 at ss_passives_low was wrong as well.
+     - none
+     - None needed.
+     - Rows second_decision, second_decision_ss_hot; second_decision in ``make crossings``.
+   * - L3
+     - Review of the 4 um join: a_ratio fell from 1.009 to 0.955 at tt and from 0.974 to 0.927
+       at ss_cold, and zero_high at ff_hot rose from 0.7743 to 0.7811.
+     - low
+     - None; the fast setting's residue weights were set by cs3 starting higher than cs1. The
+       rows hold with the committed sizes (see Results in the README).
+     - Rows weight_ratio_a, weight_ratio_b, ntf_zero_high and their mismatch rows (model bench).
+   * - L4
+     - Review of the 4 um join: join_b's low-noise closing edge moves cs1, cs3 and cs12 by -19.6,
+       -12.1 and -9.3 mV at ss_cold, each common to both sides of its pair. The effect through
+       finger mismatch was not simulated.
+     - none
+     - None needed.
+     - Rows offset_setting_difference, comparator_memory (offset bench with mismatch samples).
+   * - L5
+     - Review of the 4 um join: after a large sampled input decision 1 starts with cs1 below
+       cs3 and cs12 (0.280, 0.445 and 0.427 V at ff_hot, +-1.2 V), since the sampling phase
+       drains cs1 faster than the join refills it.
+     - low
+     - None; decision 1 keeps at least 18.7 mV at late. The join's comment says so.
+     - Rows large_input_decision, large_input_decision_ff_low_supply.
+   * - L6
+     - Review of the 4 um join: a low-noise decision 2 right after the large decision 1 decides
+       right at ss_cold and ff_hot (x leads by 3.40 mV at late on -16.4 mV at ss_cold).
+     - none
+     - None needed.
+     - Copies of the second_decision deck with low_noise raised before decision 2.
+   * - L7
+     - Review of the 4 um join: the fast decision at ss_cold took 24.719 ns against 24.667.
+     - low
+     - None; any more load on the tail gates' nets costs this margin.
+     - Row comparator_decision (decision bench).
+   * - L8
+     - Review of the 4 um join: with int2 at +0.1 mV, decision 2 on -16.4 mV turns at int1 near
+       5.0 mV at ss_cold, a residue weight near 3.0 against a fitted a_fast of 2.76.
+     - none
+     - None; decision 2 follows the weighted sum within about 10 %.
+     - Copies of the second_decision deck with int1 stepped.
 
 Run time
 --------

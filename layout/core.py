@@ -819,9 +819,9 @@ def build(devices):
         seen[group] += 1
         if code == "s":
             fast = fast[:-1] + place.strips(c + r"xmsw_test_[01]") + fast[-1:] + place.strips(c + r"xmsw_test_[23]")
-    # The signal group's join at the end of the low-noise row, its NAND in one row just below the
-    # tail rows, where gate_res_f already runs
-    slow = place.strips(c + "xmjoin") + slow
+    # The common sources' joins at the end of the low-noise row, their NAND in one row just below
+    # the tail rows, where gate_res_f already runs
+    slow = place.strips(c + "xmjoin", c + "xmjoin3") + slow
     join = [Tap("n", "vss", 500)] + gates(["xjoin"], "n") + gates(["xjoin"], "p") + [Tap("p", "vdda", 500)]
     stack.add([Row("mixed", None, join), plain_row("p", c + "tail", fast), plain_row("p", c + "tail", slow)])
 

@@ -12,8 +12,10 @@ Every block is on transistors. The core (comparator, integrator switches, C1 and
 by a script, passes DRC and LVS, and every bench simulates its capacitance extraction; the
 sampler, the array and the wiring between blocks are schematics with junction areas and
 estimated wire loads. On the drawn core the converter follows its model at all three corners
-for a -1 dBFS tone whose 16 samples sweep from -1.064 to +1.064 V, and decision 1 keeps the
-sign of +-1.15 V at the pins at every corner (see Results and signoff/pending).
+for a -1 dBFS tone whose 16 samples sweep from -1.061 to +1.067 V, one of which (-0.656 V)
+leaves decision 2 near zero after a large decision 1. Decision 1 keeps the sign of +-1.15 V at
+the pins, and a fast decision after a large one keeps the sign of its input against integrator
+residues of up to 4 mV, at every corner (see Results and signoff/pending).
 
 ```
  vinp ─1k─┬─► bootstrap_switch ─┐ top_p ┌───────────── core ──────────────────┐
@@ -40,7 +42,7 @@ layout (capacitance only) and the other blocks from their schematics, except whe
 says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot
 (ff, 1.98 V, 125 C, low R and C). Noise figures are .noise estimates of the clocked comparator,
 at 1.62 V and 125 C for each process corner. The convert bench converts a -1 dBFS tone of
-15.625 kHz whose 16 samples sweep from -1.064 to +1.064 V.
+15.625 kHz whose 16 samples sweep from -1.061 to +1.067 V.
 
 | row | bench figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
@@ -111,7 +113,7 @@ with its reason and figure.
 |---|---|
 | cells/ | one SPICE subcircuit a block: bootstrap_switch, cdac, comparator, integrator, core, adc_analog (wiring) |
 | rtl/ | sar_logic.sv and the d_cosim wrapper sar_cosim.sv |
-| benches/ | the convert, testmode, model, noise, array, offset and large_input command benches; the decision, core_decision and bootstrap decks |
+| benches/ | the convert, testmode, model, noise, array, offset, large_input and second_decision command benches; the decision, core_decision and bootstrap decks |
 | model/ | the noiseless loop, the split-array weights and the state-matrix fit |
 | layout/ | core.py, which draws the core into build/gds/core.gds (`make gds`) |
 | scripts/ | plot_layout.py, which draws doc/plots/core_layout.png from the GDS |
