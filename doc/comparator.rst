@@ -20,7 +20,7 @@ Stages
    * - first (x)
      - 16 units, one 60 um finger a side each, on three common sources (cs1, cs3, cs12) with one
        fast and one low-noise tail switch a unit, fed from a tail capacitor recharged in reset;
-       cs1 joined to cs12 through reset, and from late on in the fast setting;
+       all three joined through reset, and from late on in the fast setting;
        x reset to vss; n-wells on vdda
      - x_ln (9 MIM units of 20 um a side, 7.5 pF), the second tail bank (22 MOS capacitors),
        the stronger tail switches
@@ -53,6 +53,11 @@ charge reaches x mostly through that finger, on the side that leads, instead of 
 sides alike and erasing the lead. In the low-noise setting, whose residues are small, the join
 closes through reset alone: after late it lowered the first stage's gain there, and the noise
 with it.
+
+Through reset cs3 is joined to cs12 as well, so every decision that follows another starts with
+the three common sources at one level. Otherwise cs3 stays up after a large fast decision that
+drained cs1 and cs12, its pair conducts first in the next decision, and that decision goes by
+the integrators' residues instead of its input (the second_decision bench, ss_cold).
 
 Test mode (residue_off high) opens the 3x and 12x tail switches and adds four fast switches to
 the signal pair's tail, so the first stage's gain is about 2.8 and the test setting's noise is

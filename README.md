@@ -36,7 +36,7 @@ pairs are switched off, and the converter is a plain 9-bit SAR.
 
 ## Results
 
-Figures come from the CI run of commit 4e032d8 (`.ci/run` on a clean clone, which runs `signoff
+Figures come from the CI run of commit 47cef26 (`.ci/run` on a clean clone, which runs `signoff
 run` of signoff/core.toml and signoff/moistureadc.toml). The core is simulated from its extracted
 layout (capacitance only) and the other blocks from their schematics, except where a figure
 says otherwise. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ff_hot
@@ -46,23 +46,25 @@ at 1.62 V and 125 C for each process corner. The convert bench converts a -1 dBF
 
 | row | bench figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_tt, function | convert.code_error_lsb (LSB rms against the model) | at most 1.5 | 0.6614 | 0.6614 | 0.4330 | met |
-| power | convert.power_uw (vdda, vref, vcm; logic excluded) | at most 20 uW at tt | 39.19 | (29.22) | (74.42) | missed, pending |
+| function_tt, function | convert.code_error_lsb (LSB rms against the model) | at most 1.5 | 0.4330 | 0.6614 | 0.4330 | met |
+| power | convert.power_uw (vdda, vref, vcm; logic excluded) | at most 20 uW at tt | 39.17 | (29.22) | (74.50) | missed, pending |
 | full_scale_span | convert.span_v (V) | at least 1.2 | 1.2677 | 1.2733 | 1.2613 | met |
 | large_input_decision | large_input.wrong_decisions (decision 1 at +-1.15 V, four frames) | at most 0 | 0 | 0 | 0 | met |
 | large_input_decision_ff_low_supply | the same at ff, 1.62 V, 125 C | at most 0 | | | 0 | met |
-| test_mode_linearity | testmode.inl_lsb (LSB, with noise-reachable codes) | at most 1 | 0.8010 | 0.7863 | 0.7967 | met |
-| ntf_zero_low, ntf_zero_high | model.zero_low, zero_high | 0.70 to 0.80 | 0.7480, 0.7740 | 0.7446, 0.7743 | 0.7517, 0.7743 | met |
-| ntf_zeros_real | model.zero_imag (discriminant printed) | at most 0 | 0 (6.7e-4) | 0 (8.8e-4) | 0 (5.1e-4) | met |
-| ntf_zero_*_mismatch | model.zero_low, zero_high, 10 seeded samples at tt | 0.70 to 0.80 | 0.7481 to 0.7492, 0.7727 to 0.7739 | | | met |
-| ntf_zeros_real_mismatch | model.zero_imag, 10 seeded samples at tt | at most 0 | 0 (discriminant 5.5e-4 to 6.6e-4) | | | met |
-| comparator_noise | noise.noise_uv, low-noise setting (uV rms, estimate) | at most 300 | 413.47 | 386.17 | 461.27 | missed, pending |
-| (printed) | noise.noise_fast_uv, fast setting (estimate) | | 1459.41 | 1443.78 | 1419.36 | |
-| (printed) | noise.noise_test_uv, test setting (estimate) | | 285.23 | 265.46 | 300.89 | |
+| second_decision | second_decision.wrong_decisions (decisions 1 and 2 after +-0.656 and +-0.772 V, integrators against the input) | at most 0 | 0 | 0 | 0 | met |
+| second_decision_ss_hot | the same at ss, 1.62 V, 125 C | at most 0 | | 0 | | met |
+| test_mode_linearity | testmode.inl_lsb (LSB, with noise-reachable codes) | at most 1 | 0.8010 | 0.7863 | 0.7965 | met |
+| ntf_zero_low, ntf_zero_high | model.zero_low, zero_high | 0.70 to 0.80 | 0.7480, 0.7739 | 0.7446, 0.7743 | 0.7514, 0.7753 | met |
+| ntf_zeros_real | model.zero_imag (discriminant printed) | at most 0 | 0 (6.7e-4) | 0 (8.8e-4) | 0 (5.7e-4) | met |
+| ntf_zero_*_mismatch | model.zero_low, zero_high, 10 seeded samples at tt | 0.70 to 0.80 | 0.7479 to 0.7492, 0.7728 to 0.7741 | | | met |
+| ntf_zeros_real_mismatch | model.zero_imag, 10 seeded samples at tt | at most 0 | 0 (discriminant 5.6e-4 to 6.8e-4) | | | met |
+| comparator_noise | noise.noise_uv, low-noise setting (uV rms, estimate) | at most 300 | 410.22 | 383.01 | 458.13 | missed, pending |
+| (printed) | noise.noise_fast_uv, fast setting (estimate) | | 1453.08 | 1433.95 | 1417.19 | |
+| (printed) | noise.noise_test_uv, test setting (estimate) | | 285.19 | 265.36 | 300.58 | |
 | comparator_decision | decision.delay_ns, 0.5 mV, worst setting | at most 25 | 17.85 | 24.667 | 16.20 | met |
 | decision_ss_hot, decision_ff_low_supply | decision.delay_ns at ss and ff, 1.62 V, 125 C | at most 25 | | 30.7 | 23.53 | first missed, pending |
 | decision_outputs_hold | decision.reset_moves | at most 0 | 0 | 0 | 0 | met |
-| weight_ratio_a, weight_ratio_b | model.a_ratio, b_ratio (fast over low-noise) | 0.85 to 1.15 | 1.009, 1.090 | 0.974, 1.049 | 0.909, 0.920 | met |
+| weight_ratio_a, weight_ratio_b | model.a_ratio, b_ratio (fast over low-noise) | 0.85 to 1.15 | 0.970, 1.092 | 0.960, 1.045 | 0.914, 0.927 | met |
 | bootstrap_terminal_margin | bootstrap.margin_mv (schematic) | at least 0 | 33.5 | 27.4 | -146.2 (25.3 at 1.8 V) | missed at 1.98 V, pending |
 | array_binary | array.step_ratio_error_pct (schematic) | at most 3 | 0.77 | 0.67 | 0.89 | met |
 | core_decision | core_decision.delay_ns, core alone (signoff/core.toml) | at most 25 | 17.85 | 24.67 | 16.20 | met |
@@ -70,17 +72,17 @@ at 1.62 V and 125 C for each process corner. The convert bench converts a -1 dBF
 | logic_bench, logic_reset, logic_*_slack, logic_routing | logic and flow benches | | | | | not built yet, pending |
 
 The comparator's input offset, from the offset bench (trip point by bisection, no trim) on 10
-seeded mismatch samples at tt: a mean of 2.87 mV and a sigma of 12.39 mV in the low-noise
-setting, and 2.62 mV and 12.87 mV in the fast setting; every sample's trip points lie inside
-the deck's 80 mV range. The two settings' offsets differ by 0.18 to 3.61 mV on one sample, and
-sample 7 (3.61 mV) misses the row offset_setting_difference (at most 2.34 mV), which is
-pending. Without mismatch the offset is +0.02 mV (low noise) and -0.29 mV (fast) at tt, and
-comparator_memory and comparator_memory_fast read 0 to 0.078 mV at the three corners against
-0.1. The drawn core measures core.area_um2 = 221,652 and core.wiring_fF = 7,046. Crossings of
-the specification's ranges, run outside sign-off (`make crossings`), are recorded in
-doc/design_notes.rst. `.ci/run` on a clean clone of commit 4e032d8 took 75.2 minutes of wall
-time and 562 CPU minutes on 8 cores, shared with a review's runs, and ended SIGNOFF PASS for the
-core and SIGNOFF OPEN for the converter, against an aim of 30 minutes.
+seeded mismatch samples at tt: a mean of 5.39 mV and a sigma of 9.35 mV in the low-noise
+setting, and 5.50 mV and 10.49 mV in the fast setting; every sample's trip points lie inside
+the deck's 80 mV range. The two settings' offsets differ by 0.12 to 4.45 mV on one sample, and
+samples 4, 8 and 9 (4.45, 3.36 and 3.46 mV) miss the row offset_setting_difference (at most
+2.34 mV), which is pending. Without mismatch the offset is +0.02 mV (low noise) and -0.29 mV
+(fast) at tt, and comparator_memory and comparator_memory_fast read 0 to 0.078 mV at the three
+corners against 0.1. The drawn core measures core.area_um2 = 221,652 and core.wiring_fF =
+7,049. Crossings of the specification's ranges, run outside sign-off (`make crossings`), are
+recorded in doc/design_notes.rst. `.ci/run` on a clean clone of commit 47cef26 took 69.1
+minutes of wall time on 8 cores and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the
+converter, against an aim of 30 minutes; its CPU minutes were not recorded.
 
 Nothing here is signed off; `make check` ends with SIGNOFF OPEN while these misses stand in
 signoff/pending.
