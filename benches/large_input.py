@@ -42,6 +42,13 @@ def wrong(inputs, signs):
     return sum(1 for x, decided in zip(inputs, signs) if x == 0 or decided != (1 if x > 0 else -1))
 
 
+def outputs(env, suffix, time):
+    """Measures of the latch and held outputs at time, named out_p, out_n, cmp_p and cmp_n with suffix."""
+    latch = {side: f"xadc.xcore.{spice.comparator_node(env, side)}" for side in ("out_p", "out_n")}
+    nodes = {"out_p": latch["out_p"], "out_n": latch["out_n"], "cmp_p": "cmp_p", "cmp_n": "cmp_n"}
+    return [f"meas tran {name}{suffix} find v({node}) at={time:.6g}" for name, node in nodes.items()]
+
+
 def deck(env):
     vdd = env["vdd"]
     frames = range(len(INPUTS))
@@ -71,11 +78,7 @@ def deck(env):
 
     out_p = f"xadc.xcore.{spice.comparator_node(env, 'out_p')}"
     out_n = f"xadc.xcore.{spice.comparator_node(env, 'out_n')}"
-    measures = []
-    for k in frames:
-        read = f"{k * FRAME + READ:.6g}"
-        measures += [f"meas tran out_p{k} find v({out_p}) at={read}", f"meas tran out_n{k} find v({out_n}) at={read}",
-                     f"meas tran cmp_p{k} find v(cmp_p) at={read}", f"meas tran cmp_n{k} find v(cmp_n) at={read}"]
+    measures = [line for k in frames for line in outputs(env, k, k * FRAME + READ)]
     stop = len(INPUTS) * FRAME
     return ("".join(lines) + f".save v(cmp_p) v(cmp_n) v({out_p}) v({out_n})\n" + spice.TRANSIENT_OPTIONS +
             f".control\ntran {spice.TRANSIENT_STEP} {stop:.6g}\n" + "\n".join(measures) + "\n.endc\n")

@@ -3,7 +3,7 @@
 import sys
 
 from . import spice, stimulus
-from .large_input import Undecided, sign, wrong
+from .large_input import Undecided, outputs, sign, wrong
 
 # (input at the pins, int1 and int2 differential), all in V. Capacitor 8 leaves about 17 mV and
 # 122 mV at the top plates after the first two inputs; the integrators lean the other way.
@@ -51,11 +51,7 @@ def deck(env, x, int1, int2):
 
     out_p = f"xadc.xcore.{spice.comparator_node(env, 'out_p')}"
     out_n = f"xadc.xcore.{spice.comparator_node(env, 'out_n')}"
-    measures = []
-    for k, start in enumerate((FIRST, SECOND), 1):
-        read = f"{start + HALF_CYCLE - 1e-9:.6g}"
-        measures += [f"meas tran out_p{k} find v({out_p}) at={read}", f"meas tran out_n{k} find v({out_n}) at={read}",
-                     f"meas tran cmp_p{k} find v(cmp_p) at={read}", f"meas tran cmp_n{k} find v(cmp_n) at={read}"]
+    measures = [line for k, start in enumerate((FIRST, SECOND), 1) for line in outputs(env, k, start + HALF_CYCLE - 1e-9)]
     measures += [f"meas tran top_{side}2 find v(xadc.top_{side}) at={SECOND - 1e-9:.6g}" for side in "pn"]
     return ("".join(lines) + f".save v(cmp_p) v(cmp_n) v({out_p}) v({out_n}) v(xadc.top_p) v(xadc.top_n)\n"
             + spice.TRANSIENT_OPTIONS + f".control\ntran {spice.TRANSIENT_STEP} {STOP:.6g}\n"

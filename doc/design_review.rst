@@ -750,7 +750,8 @@ and the characterisation side by side. The new large_input bench took 1.1 to 1.5
 The converter's time-out is 90 minutes, since one ss_cold run on a loaded machine took more than
 50.
 
-In the CI run of commit 47cef26 (69.1 minutes of wall time on 8 cores, CPU minutes not
-recorded) the convert bench took 27, 29 and 25 minutes from its first to its last file at tt,
+In the CI run of commit 47cef26 (69.1 minutes of wall time on 8 cores; its 61 bench runs
+spanned about 524 minutes from first to last file, somewhat less than its CPU minutes, since the
+convert bench runs two simulations side by side) the convert bench took 27, 29 and 25 minutes from its first to its last file at tt,
 ss_cold and ff_hot. The new second_decision bench, four short decks one after another, took
 2.5 to 2.9 minutes a run, and the large_input bench 1.3 to 1.5.

@@ -59,3 +59,12 @@ def test_deck_drives_both_signs_and_reads_after_each_decision(tmp_path):
         assert f"meas tran out_p{k} find" in text
     # The read falls inside each decision's half cycle, before clk_cmp falls
     assert large_input.CLOCK_RISE < large_input.READ < large_input.CLOCK_RISE + large_input.HALF_CYCLE
+
+
+def test_outputs_reads_each_node_under_its_own_name(monkeypatch):
+    monkeypatch.setattr(large_input.spice, "comparator_node", lambda env, node: f"xcomparator_{node}")
+    lines = large_input.outputs({}, 2, 436e-9)
+    assert lines == ["meas tran out_p2 find v(xadc.xcore.xcomparator_out_p) at=4.36e-07",
+                     "meas tran out_n2 find v(xadc.xcore.xcomparator_out_n) at=4.36e-07",
+                     "meas tran cmp_p2 find v(cmp_p) at=4.36e-07",
+                     "meas tran cmp_n2 find v(cmp_n) at=4.36e-07"]

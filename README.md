@@ -82,7 +82,9 @@ corners against 0.1. The drawn core measures core.area_um2 = 221,652 and core.wi
 7,049. Crossings of the specification's ranges, run outside sign-off (`make crossings`), are
 recorded in doc/design_notes.rst. `.ci/run` on a clean clone of commit 47cef26 took 69.1
 minutes of wall time on 8 cores and ended SIGNOFF PASS for the core and SIGNOFF OPEN for the
-converter, against an aim of 30 minutes; its CPU minutes were not recorded.
+converter, against an aim of 30 minutes. Its 61 bench runs spanned about 524 minutes from
+first to last file, one core a run except the convert bench's two simulations side by side,
+so it took somewhat more than 524 CPU minutes.
 
 Nothing here is signed off; `make check` ends with SIGNOFF OPEN while these misses stand in
 signoff/pending.
